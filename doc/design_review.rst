@@ -1,0 +1,245 @@
+.. =============================================================================
+.. doc/design_review.rst : review findings and what covers them
+.. =============================================================================
+
+=============
+Design review
+=============
+
+1. Design
+=========
+
+Before the library's first cell was drawn, a design review of its plan raised
+eight findings (R1 to R8), and a second reading of the plan added two cases
+about the switch-box tile. Each one changed the design. This document ties
+every finding to its fix and to the test or run that must show the fix holds.
+
+A finding is in one of three states. It is covered when its test or run is
+part of the present build and runs in CI. It is partly covered when some of its
+fix is tested now and the rest waits for a later part. It is open when the part
+that covers it is not built yet, and the issue that builds it is named. A state
+says what exists, not what a run returned. The outcome of every covered test is
+printed by each CI run and is not recorded here.
+
+The present build holds the height study (``tarn/template.py`` with
+``tests/test_template.py``), the PCells, ``tl_inv_1`` and ``tl_tap_1`` with
+their LEF, and ``signoff run signoff/tarn.toml`` in CI with the drc, abutment,
+lvs, pex, lef and original checks on those two cells.
+
+2. Findings
+===========
+
+The findings, their fixes and their coverage are listed in the next table. Rule
+names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
+5.14 (Cont) and 5.16 (Metal1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 18 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - State
+   * - R1
+     - A transmission gate, clocked inverter or tri-state column has separate
+       gate nets on its N and P devices. Its poly is cut in the N to P gap,
+       and two stacked gate contacts widen the gap from 0.62 um to 0.92 um.
+       At five tracks with a 0.30 um rail no Metal1 track is left for the
+       internal nets of the MUX4 and the latch, and Metal3 is kept out of
+       cells.
+     - high
+     - The height study computes the common-gate gap and the split-gate gap
+       with stacked and with side-by-side gate contacts. The template is set
+       at six tracks (2.52 um) for now. The final height is the one that
+       gives the smaller MUX4 area with two hit-points on every signal pin.
+     - ``tests/test_template.py`` for the split-gate gap. The MUX4 and latch
+       drawn at five and six tracks, with both areas in
+       ``doc/template.rst``.
+     - Partly covered. The split-gate gap is covered by this build. Open are
+       the MUX4 and latch drawn at both heights, built by the issue
+       "Configuration latch and MUX4: Euler placement, retention bench and
+       planted faults".
+   * - R2
+     - With a 0.16 um rail the Metal1 stack puts the N Activ 0.26 um from the
+       shared edge. The gate end cap (Gat.c, 0.18 um) then stops 0.08 um
+       short of the edge, and the poly of the flipped row is 0.16 um away,
+       under Gat.b (0.18 um).
+     - medium
+     - The rail-side term is the larger of the Metal1 stack and
+       Gat.c + Gat.b/2 (0.27 um) from the shared edge to the Activ.
+     - ``tests/test_template.py`` for the rail-side term. The abutment check
+       of ``signoff run signoff/tarn.toml`` for every pair of row cells in
+       every flip.
+     - Covered by this build for ``tl_inv_1`` and ``tl_tap_1``. Every later
+       row cell joins the abutment check when it is listed.
+   * - R3
+     - A run of the MUX4 alone with 7 x 7 tables at tt and ss and 2 ps steps
+       took about 1,520 core-seconds. The whole library was estimated at
+       8,000 to 12,000 core-seconds, which would push CI well past its
+       60 minutes.
+     - high
+     - The time step follows the expected output transition, each arc's side
+       state is searched at one grid point, constraints use the kit's 4 x 4
+       grid with bisection seeded from the neighbouring point, and two
+       corners must fit in 2,400 core-seconds. The characteriser prints the
+       core-seconds it spent.
+     - Core-seconds printed for each cell and corner in CI, written with
+       their run in ``doc/characterisation.rst``. A miss stands in
+       ``signoff/pending`` with the measured figure.
+     - Open, built by the issue "Liberty of the central cells at tt and ss
+       from the project's own ngspice runs". Not measured yet.
+   * - R4
+     - signoff copies ``build/`` with the clean GDS, so a fault patched into
+       a cell's Python source still passes LVS. With ``make`` as the build,
+       ``signoff extract`` refuses the changed layout, and a failed build
+       counts as no catch. Full rebuilds would also repeat the
+       characterisation once for each fault.
+     - high
+     - Every fault builds with ``make gds``, which remakes the layouts and
+       nothing else.
+     - The four fault entries, each caught in ``signoff run``. A test that
+       ``make gds`` leaves the LEF and Liberty files untouched.
+     - Open, built by the issue "Configuration latch and MUX4: Euler
+       placement, retention bench and planted faults".
+   * - R5
+     - Every configuration bit is random at power-up. Two ``tl_ebufn_1`` on
+       one long line can fight, and a line with no driver floats into its
+       reader. A run with the kit's tri-state buffers drew 121 to 366 uA in a
+       fight and 13 to 32 uA in a reader on a floating line.
+     - high
+     - The tile has a CFG_DONE input. While it is low, each long line is
+       held low by its designated driver and every other driver is off,
+       through ``tl_mux2_1`` gates on the enables and the data. After it
+       rises, each line has exactly one enabled driver (section 3). The
+       supply current of one long line with its drivers, gating and reader
+       is held to 5 uA from every start state of the bits.
+     - Power-up bench with the locked row ``tile_powerup`` at tt and ss.
+       Bitstream generator tests with two enabled drivers and with none.
+     - Open, built by the issue "Switch-box tile placed and routed by
+       OpenROAD, signed off by the routed check". The gating and the bench
+       also need ``tl_mux2_1`` and ``tl_ebufn_1``, which no open issue
+       builds yet.
+   * - R6
+     - ORFS synthesis runs a Yosys check that stops on a net with two
+       tri-state drivers. The tile then has no routed database, and the
+       routed check fails.
+     - high
+     - The tile generator writes a mapped netlist, which ORFS reads through
+       SYNTH_NETLIST_FILES, so Yosys synthesis does not run. At least one
+       long line has two or more ``tl_ebufn_1`` drivers.
+     - The tile flow in CI and the routed check of ``signoff run``.
+     - Open, built by the issue "Switch-box tile placed and routed by
+       OpenROAD, signed off by the routed check". The line with two drivers
+       needs ``tl_ebufn_1``.
+   * - R7
+     - signoff's arcs check does not simulate three-state disable arcs. A
+       characteriser that wrote the 1 to Z delay into cell_rise (0 to Z in
+       Liberty) would pass CI. With a purely capacitive load, Z never crosses
+       50 %.
+     - medium
+     - The disable delay is measured to a stated change of Z against a
+       resistive pull to the opposite rail, with cell_rise as 0 to Z and
+       cell_fall as 1 to Z. The datasheet states that signoff does not
+       simulate these arcs.
+     - A product test that compares one grid point of a disable arc with a
+       second ngspice deck.
+     - Open. The characteriser comes with the issue "Liberty of the central
+       cells at tt and ss from the project's own ngspice runs", but the only
+       three-state cell, ``tl_ebufn_1``, is built by no open issue yet.
+   * - R8
+     - The retention row at 10 MHz on D with a 1 ns step took about 570 s
+       of simulation for each millisecond held on an 18-device latch. The
+       row and its fault run would take about 38 minutes on two cores.
+     - medium
+     - D toggles at 1 MHz, the maximum step is 10 ns, a stored 1 and a
+       stored 0 are held in one run for each corner, and the figure is the
+       worse of the two.
+     - Retention bench with the locked row ``cfglat_retention``, its time
+       printed in CI. The feedback-cut fault caught by that row.
+     - Open, built by the issue "Configuration latch and MUX4: Euler
+       placement, retention bench and planted faults". Bench time not
+       measured yet.
+
+3. Switch-box cases
+===================
+
+Two further cases were found by reading the plan, without simulation. Both
+hold for the plan as it stood, so the design adopts the rules below. The tile
+is not built yet, so neither case has been simulated, and each is tracked by a
+pending row until the tile's benches and generator exist. The rules are
+written into the tile's description in ``doc/switchbox.rst``. The cases are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 18 12
+
+   * - No.
+     - Failing case
+     - Rule adopted
+     - Pending row
+     - State
+   * - S1
+     - The generator refused only a bitstream with two enabled drivers on a
+       line. A long line left unused by a design has all its enable bits off,
+       so the bitstream is accepted. The line is held low while CFG_DONE is
+       low and floats once it rises, for as long as the configuration holds,
+       drawing static current in every reader. The power-up row runs with
+       CFG_DONE low and the testbench checks configured paths only, so
+       neither would show it.
+     - The bitstream generator refuses any bitstream in which a long line's
+       count of enabled drivers is not exactly one. On an unused line it
+       enables the designated driver and gives it a defined data source.
+     - ``release1:case:unused-line-floats``
+     - Not built yet
+   * - S2
+     - The power-up row measures supply current only. If the designated
+       driver's gating held TE_B high instead of low (an easy slip with an
+       active-low enable), every driver would be off with its data low. Each
+       off output stage leaks to VSS through one NMOS against two PMOS in
+       series to VDD, so the simulated line settles near VSS, the reader
+       draws leakage only, and the row passes in every bit state while
+       nothing drives the line. Coupling on silicon can lift such a line to
+       mid-supply.
+     - The same power-up deck also starts the line at VDD for every start
+       state of the bits, and fails unless the line falls below 10 % of VDD
+       within 100 ns at tt and ss.
+     - ``release1:case:powerup-floating-line``
+     - Not built yet
+
+Both cases are built by the issue "Switch-box tile placed and routed by
+OpenROAD, signed off by the routed check", once ``tl_mux2_1`` and
+``tl_ebufn_1`` exist.
+
+4. Figures not measured yet
+===========================
+
+The fixes above set budgets and limits that no run of this project has
+measured yet. They are listed in the next table, and each figure is to be
+written with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Planned value or limit
+     - Measured
+   * - Characterisation of the library at tt and ss (R3)
+     - at most 2,400 core-seconds
+     - not measured yet
+   * - Retention bench with its fault (R8)
+     - about 5 minutes on two cores
+     - not measured yet
+   * - Power-up supply current of one long line (R5)
+     - at most 5 uA at tt and ss
+     - not measured yet
+   * - Long line started at VDD, time to fall below 10 % of VDD (S2)
+     - at most 100 ns at tt and ss
+     - not measured yet
+   * - Tile through ORFS (R6)
+     - at most 400 core-seconds
+     - not measured yet
