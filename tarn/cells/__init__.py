@@ -4,7 +4,5 @@
 
 from tarn.cells import inv, tap
 
-ASSEMBLIES = {
-    "tl_inv_1": inv.build,
-    "tl_tap_1": tap.build,
-}
+MODULES = {module.NAME: module for module in (inv, tap)}
+ASSEMBLIES = {name: module.build for name, module in MODULES.items()}

@@ -7,6 +7,9 @@ from tarn.library import Assembly
 NAME = "tl_tap_1"
 SITES = 2
 
+FUNCTION = {}
+PINS = {}
+
 
 def build(layout):
     top = layout.create_cell(NAME)

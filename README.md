@@ -1,0 +1,98 @@
+# tarn-lattice
+
+tarn-lattice is a standard-cell library for the IHP SG13G2 process, made for
+eFPGA fabrics. A fabric is mostly configuration bits and routing multiplexers
+that are written once and then hold still, so the library spends its area on
+those cells. The cells are tapless and sit in a six-track row of 2.52 um,
+derived from the SG13G2 Layout Rules in `doc/template.rst`, instead of the
+kit's nine-track 3.78 um `sg13g2_stdcell` row. Signal pins are Metal2 bars on
+the 0.48 um site columns, and the rails are 0.30 um Metal1 centred on the
+row edges. The tap cell `tl_tap_1` ties NWell to VDD and the substrate to VSS
+and is also the row's end cap.
+
+Every layout is drawn by KLayout PCells written in Python (`klayout.db`),
+which a fabric team can reuse for its own tiles. The design is described in
+the documents under `doc/`.
+
+## 1. Cells
+
+The cells built so far are listed below, with the area of the nearest kit
+cell for comparison.
+
+| Cell | Function | Sites | Area (um2) | Kit cell | Kit area (um2) |
+|---|---|---|---|---|---|
+| `tl_inv_1` | Y = !A | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
+| `tl_tap_1` | NWell and substrate ties | 2 | 2.4192 | none | |
+
+The rest of the plan (latch, MUX4, flip-flop, MUX2, tri-state buffer, buffer,
+tie cells, filler and the switch-box tile) is not built yet and stands in
+`signoff/pending`.
+
+## 2. Tools
+
+The project needs the tools below on the PATH. They are read where they are
+installed, and none of their files is copied into the repository.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
+| KLayout with its Python module `klayout.db` | layouts, through the PCells |
+| Magic, Netgen, ngspice | run by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rules, models, decks and the kit cells compared against |
+| GNU make, Python 3.11 or newer | builds and tests |
+
+`signoff` judges what the project has built. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on the pending list `signoff/pending`, which holds every unmet figure and
+every cell, specification row and planted fault of the plan not built yet.
+
+## 3. Commands
+
+The library is built with the command below. It writes the layouts to
+`build/gds/`, the LEF and Verilog views to `build/lef/` and `build/verilog/`,
+and the extracted netlists to `build/extracted/`.
+
+    make library
+
+The tests and the sign-off run with the next command, which builds first,
+then runs pytest, then `signoff run signoff/tarn.toml` whole, then prints
+`signoff/pending`. It fails when any of them fails.
+
+    make check
+
+`make views` copies the rebuilt LEF and Verilog over the committed ones in
+`lef/` and `verilog/`, which `signoff` compares with each fresh build. Use
+`make gds` to remake the layouts alone. The Python interpreter is chosen with
+`PYTHON=...` and must have `klayout` and `pytest` (see `requirements.txt`).
+
+## 4. PCells in KLayout
+
+The PCells form one KLayout library, `TarnLattice`, with `MosStack`,
+`PinStrap`, `RowFrame`, `TapCell` and `FillCell`. In a script it is
+registered by importing the package.
+
+    import klayout.db as db
+    from tarn.library import library
+    lib = library()
+
+In the KLayout editor, start KLayout from the repository's root with the
+package on its Python path and the loader macro, then pick `TarnLattice` in
+the library browser.
+
+    KLAYOUT_PYTHONPATH=$PWD klayout -e -rm klayout/tarn_lattice.py
+
+The PCells read every number from `tarn/template.py` and the kit's layer
+names from `tarn/layers.py`, so a change of the template rebuilds every cell.
+
+## 5. Repository
+
+The folders are laid out as shown in the table.
+
+| Folder | Contents |
+|---|---|
+| `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers |
+| `cells/` | schematics, written directly |
+| `lef/`, `verilog/` | committed views, each naming its generator |
+| `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
+| `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |
+| `doc/` | template study, review table and tile requirements |
