@@ -28,16 +28,20 @@ class Rule:
 class Rules:
     """Rule values by name, with the DigiBnd values in place where asked."""
 
-    def __init__(self, table, source="rules", digibnd=True):
+    def __init__(self, table, source="rules", digibnd=True, trace=None):
         self.source = source
         self.digibnd = digibnd
+        self.trace = trace
         self._table = dict(table)
 
     def __getitem__(self, name):
         try:
-            return self._table[name].value
+            rule = self._table[name]
         except KeyError:
             raise RuleError(f"{self.source}: rule {name} is missing") from None
+        if self.trace is not None:
+            self.trace.add(name)
+        return rule.value
 
     def rule(self, name):
         self[name]
@@ -53,12 +57,16 @@ class Rules:
             name = key.replace("_", ".")
             old = self.rule(name)
             table[name] = Rule(name, check_value(name, value, self.source), old.section, old.text)
-        return Rules(table, self.source, self.digibnd)
+        return Rules(table, self.source, self.digibnd, self.trace)
 
     def without(self, name):
         table = dict(self._table)
         table.pop(name, None)
-        return Rules(table, self.source, self.digibnd)
+        return Rules(table, self.source, self.digibnd, self.trace)
+
+    def traced(self):
+        """A copy that records the name of every rule read from it in .trace."""
+        return Rules(self._table, self.source, self.digibnd, trace=set())
 
 
 def check_value(name, value, source):

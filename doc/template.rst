@@ -1,0 +1,484 @@
+.. =============================================================================
+.. doc/template.rst : row template and height study of the library
+.. =============================================================================
+
+============
+Row template
+============
+
+1. Design
+=========
+
+Every tarn-lattice cell sits in one row template. The row is six Metal1 tracks
+high, 2.52 um at the kit's Metal1 pitch of 0.42 um, and a site is one Metal2
+pitch (0.48 um) wide. The VSS and VDD rails are 0.30 um of Metal1 centred on
+the bottom and top edges, and each is shared with the flipped row beyond it.
+The N devices sit above the VSS rail and the P devices below the VDD rail.
+NWell and pSD run from the NWell edge to the top edge, so that the wells of
+two flipped rows merge over the VDD rail. DigiBnd covers every cell (SG13G2
+Layout Rules, section 8.1), which sets the Activ enclosure of Cont to 0.05 um
+instead of 0.07 um.
+
+The numbers are derived from the SG13G2 Layout Rules, Rev. 0.4, by the height
+study in ``tarn/template.py`` and are fixed once in its ``TEMPLATE``. Every
+PCell and cell reads them from there, so a change of the track count rebuilds
+the whole library. The rule values are kept in ``tarn/sg13g2_rules.toml`` with
+their names and sections, and the study reads every value through them.
+
+2. Method
+=========
+
+The height is counted in horizontal Metal1 tracks, as in the near-threshold
+library paper (Hesham, Nassar, Mostafa), section 2.1. The paper takes its
+minimum-height equation from an earlier paper of the same authors, so the
+study derives its own stack from the SG13G2 rules.
+
+The stack crosses one column of transistors. It runs from the VSS edge to the
+inner edge of the narrowest contacted N Activ (the rail-side term), crosses
+the N to P gap, and runs from the VDD edge to the narrowest contacted P Activ
+(the same term, mirrored). The track count N is the smallest number of 0.42 um
+tracks that holds the stack. What is left over is slack for Metal1 wiring
+inside the cell, and each free Metal1 track is counted as M1.a + M1.b = 0.34
+um of slack (SG13G2 Layout Rules, section 5.16). A slack of 0.30 um therefore
+leaves no free track.
+
+3. Rail-side term
+=================
+
+The rail-side term is the larger of two stacks, both measured from the shared
+edge to the inner edge of a contacted Activ.
+
+The Metal1 stack is half the rail width, the Metal1 space from the rail to the
+pad over the first Cont (M1.b), the Metal1 end cap over that Cont (M1.c1), the
+Cont (Cnt.a) and the Activ enclosure of the Cont (Cnt.c). Above a rail width
+of 0.30 um the space is M1.e (0.22 um) instead of M1.b (SG13G2 Layout Rules,
+section 5.16). The rail runs the length of the row, so its parallel run with
+the next Metal1 is taken as longer than 1.0 um.
+
+The gate stack keeps the gate end caps of two flipped rows apart. A gate ends
+Gat.c beyond its Activ and the mirrored gate of the next row does the same, so
+the Activ must sit Gat.c + Gat.b/2 = 0.27 um from the shared edge (SG13G2
+Layout Rules, section 5.8). A contacted Activ of Cnt.a + 2 Cnt.c follows it.
+
+The outer Activ edge is rounded up to the 0.005 um grid. With the 0.30 um rail
+the Metal1 stack sets the term (0.59 um inside DigiBnd). With a 0.16 um rail
+the gate stack sets it (0.53 um against 0.52 um inside DigiBnd).
+
+4. N to P gap
+=============
+
+A common-gate column, as in an inverter or a NAND, carries one gate net across
+the gap and contacts it there. Its gap is the largest of three terms. NW.c +
+NW.d places the NWell edge between the N and the P Activ (SG13G2 Layout Rules,
+section 5.1). pSD.i + pSD.j places the pSD edge between the P and the N gate
+(SG13G2 Layout Rules, section 5.10). 2 Cnt.e + Cnt.a holds the gate Cont with
+its space to both Activ bands (SG13G2 Layout Rules, section 5.14). The NWell
+term sets the gap at 0.62 um. The study also checks the poly pad of that Cont
+(Cnt.a + 2 Cnt.d with Gat.d to each Activ), which gives the same 0.44 um as
+the Cont term.
+
+A split-gate column, as in a transmission gate or a clocked or tri-state
+inverter, has different gate nets on its N and P devices. Its poly is cut in
+the gap and needs two gate contacts. Stacked one above the other they need
+Gat.d + (Cnt.a + 2 Cnt.d) + Gat.b + (Cnt.a + 2 Cnt.d) + Gat.d = 0.92 um. Gat.d
++ Cnt.d equals Cnt.e in SG13G2, and the study takes the larger of the two in
+case either moves.
+
+Placed side by side, the two contacts keep the 0.62 um gap of the common-gate
+column, and the gate pitch widens instead. Each contact's poly pad sits (Cnt.a
++ 2 Cnt.d + Gat.b)/2 from the gate line, so that the two pads keep Gat.b.
+Between two such columns the shared source or drain node crosses the gap on a
+Metal1 strap of M1.a, and the Metal1 pad over each gate Cont (Cnt.a + 2 M1.c1
+wide, as the PCells draw it) keeps M1.b from that strap. The terms of the
+pitch are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Term
+     - Rules
+     - Value (um)
+   * - Gate line to contact centre
+     - (Cnt.a + 2 Cnt.d + Gat.b)/2
+     - 0.24
+   * - Half the gate Metal1 pad
+     - Cnt.a/2 + M1.c1
+     - 0.13
+   * - Pad to strap
+     - M1.b
+     - 0.18
+   * - Half the strap
+     - M1.a/2
+     - 0.08
+   * - Gate pitch
+     - twice the sum of the above
+     - 1.26
+   * - Poly pad to poly pad of the next column
+     - 2 x 0.24 + (Cnt.a + 2 Cnt.d) + Gat.b
+     - 0.96
+   * - Contacted gate pitch, for comparison
+     - Gat.a + 2 Cnt.f + Cnt.a
+     - 0.51
+
+The same figures as printed by the study command are shown below.
+
+::
+
+    Contact offset  (Cnt.a + 2 Cnt.d + Gat.b) / 2 = (0.16 + 0.14 + 0.18) / 2 = 0.24 um
+    Gate pitch      2 x (offset + Cnt.a/2 + M1.c1 + M1.b + M1.a/2)
+                    2 x (0.24 + 0.13 + 0.18 + 0.08) = 1.26 um
+    Pad to pad      2 x offset + (Cnt.a + 2 Cnt.d) + Gat.b = 0.96 um
+    Contacted       Gat.a + 2 Cnt.f + Cnt.a = 0.13 + 0.11 + 0.11 + 0.16 = 0.51 um
+
+5. Study
+========
+
+The study covers rails of 0.16, 0.20 and 0.30 um, outside DigiBnd (Cnt.c 0.07
+um) and inside it (Cnt.c 0.05 um), for each column kind. It is printed by the
+command below, run in the repository root.
+
+.. code-block:: console
+
+   $ $PYTHON_EXE -m tarn.template
+
+The printed table follows, with every length in um. N is the smallest track
+count, Free the number of free Metal1 tracks at N, "N, 1 free" the smallest
+track count that leaves one free Metal1 track, and Via1 tells whether the rail
+takes the power grid's Via1 landing of section 7.
+
+::
+
+    Rail  Cnt.c  Column               Rail term  Gap   Stack  N  Height  Free  N, 1 free  Via1
+    0.16  0.07   common gate          0.57       0.62  1.76   5  2.10    1     5          no
+    0.16  0.07   split, stacked       0.57       0.92  2.06   5  2.10    0     6          no
+    0.16  0.07   split, side by side  0.57       0.62  1.76   5  2.10    1     5          no
+    0.16  0.05   common gate          0.53       0.62  1.68   4  1.68    0     5          no
+    0.16  0.05   split, stacked       0.53       0.92  1.98   5  2.10    0     6          no
+    0.16  0.05   split, side by side  0.53       0.62  1.68   4  1.68    0     5          no
+    0.20  0.07   common gate          0.57       0.62  1.76   5  2.10    1     5          no
+    0.20  0.07   split, stacked       0.57       0.92  2.06   5  2.10    0     6          no
+    0.20  0.07   split, side by side  0.57       0.62  1.76   5  2.10    1     5          no
+    0.20  0.05   common gate          0.54       0.62  1.70   5  2.10    1     5          no
+    0.20  0.05   split, stacked       0.54       0.92  2.00   5  2.10    0     6          no
+    0.20  0.05   split, side by side  0.54       0.62  1.70   5  2.10    1     5          no
+    0.30  0.07   common gate          0.61       0.62  1.84   5  2.10    0     6          yes
+    0.30  0.07   split, stacked       0.61       0.92  2.14   6  2.52    1     6          yes
+    0.30  0.07   split, side by side  0.61       0.62  1.84   5  2.10    0     6          yes
+    0.30  0.05   common gate          0.59       0.62  1.80   5  2.10    0     6          yes
+    0.30  0.05   split, stacked       0.59       0.92  2.10   5  2.10    0     6          yes
+    0.30  0.05   split, side by side  0.59       0.62  1.80   5  2.10    0     6          yes
+
+The table gives three results. First, with the 0.30 um rail inside DigiBnd the
+common-gate column needs 1.80 um and the split-gate column with stacked
+contacts 2.10 um. Both fit five tracks, but neither leaves a free Metal1 track
+there, and six tracks leave two and one. Second, the 0.16 um rail reaches four
+tracks for the common-gate column, with no free track and no Via1 landing.
+Third, only the 0.30 um rail takes the Via1 landing, and a rail of 0.16 or
+0.20 um would need follow-pins in the tile wider than the cells' rails.
+
+6. Worked stack
+===============
+
+The stack of the 0.30 um rail inside DigiBnd with a common-gate column is
+worked out below as printed by the study command.
+
+::
+
+    Metal1 side   rail/2 + M1.b + M1.c1 + Cnt.a + Cnt.c
+                  0.15 + 0.18 + 0.05 + 0.16 + 0.05 = 0.59 um
+    Gate side     Gat.c + Gat.b/2 + Cnt.a + 2 Cnt.c
+                  0.18 + 0.09 + 0.16 + 0.05 + 0.05 = 0.53 um
+    Rail term     larger of the two, Activ edge on the 0.005 um grid = 0.59 um
+    Gap           larger of NW.c + NW.d, pSD.i + pSD.j, 2 Cnt.e + Cnt.a
+                  0.31 + 0.31, 0.30 + 0.30, 2 x 0.14 + 0.16 = 0.62, 0.60, 0.44, so 0.62 um
+    Stack         0.59 + 0.62 + 0.59 = 1.80 um
+    Tracks        1.80 / 0.42 rounded up = 5, 2.10 um, 0 free Metal1 tracks
+
+On each side the rail-side term is 0.15 + 0.18 + 0.05 + 0.16 + 0.05 = 0.59 um,
+that is half the rail, M1.b, M1.c1, Cnt.a and Cnt.c. The gate stack is 0.53 um
+and does not bind. The gap is 0.62 um from NW.c + NW.d, so the stack is 0.59 +
+0.62 + 0.59 = 1.80 um. Five tracks (2.10 um) hold it with 0.30 um of slack,
+which is less than one free Metal1 track.
+
+The split-gate column with stacked contacts on the same rail is worked out in
+the same way below. It fills five tracks exactly.
+
+::
+
+    Metal1 side   rail/2 + M1.b + M1.c1 + Cnt.a + Cnt.c
+                  0.15 + 0.18 + 0.05 + 0.16 + 0.05 = 0.59 um
+    Gate side     Gat.c + Gat.b/2 + Cnt.a + 2 Cnt.c
+                  0.18 + 0.09 + 0.16 + 0.05 + 0.05 = 0.53 um
+    Rail term     larger of the two, Activ edge on the 0.005 um grid = 0.59 um
+    Gap           Gat.d + (Cnt.a + 2 Cnt.d) + Gat.b + (Cnt.a + 2 Cnt.d) + Gat.d
+                  0.07 + 0.30 + 0.18 + 0.30 + 0.07 = 0.92 um
+    Stack         0.59 + 0.92 + 0.59 = 2.10 um
+    Tracks        2.10 / 0.42 rounded up = 5, 2.10 um, 0 free Metal1 tracks
+
+7. Rail width
+=============
+
+The rail is 0.30 um wide, the widest Metal1 line that still keeps M1.b to its
+neighbours (M1.e applies above 0.30 um, SG13G2 Layout Rules, section 5.16). A
+0.31 um rail would raise each rail-side term from 0.59 um to 0.635 um, and the
+split-gate column with stacked contacts from 2.10 um to 2.19 um.
+
+The rail must also take the power grid's Via1. Where a Metal2 or Metal4 strap
+crosses the row, the grid drops a Via1 cut of V1.a = 0.19 um onto the rail.
+The kit's technology LEF prefers 0.05 um of enclosure on every side of Via1
+(PREFERENCLOSURE), so the landing is V1.a + 2 V1.c1 = 0.29 um (SG13G2 Layout
+Rules, section 5.19). ``fix_template()`` refuses a narrower rail.
+
+The electromigration and IR estimate takes one row between two power straps at
+pitch P. The straps feed the rail from both ends, the cells load it evenly
+with a current j per um of row, and a rail on a shared edge feeds the row and
+its mirror. The largest rail current flows beside a strap, where the rail
+carries half of what the two rows draw over one pitch, that is j P. The
+largest drop is at mid-span and is (R / w) x 2 j x P\ :sup:`2` / 8, where R is
+the Metal1 sheet resistance and w the rail width. The inputs are given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Input
+     - Value
+     - Source
+   * - Strap pitch P
+     - 100 um
+     - stated here, the tile's straps must be at most this far apart
+   * - Row current j
+     - 2 uA per um of row
+     - stated here, 2.4 uW per um of row at 1.20 V, about 0.95 uW per um2
+       over a 2.52 um row
+   * - Metal1 sheet resistance R
+     - 0.135 ohm per square
+     - kit technology LEF of sg13g2_stdcell, RESISTANCE RPERSQ. The kit's
+       typical ITF gives 0.110, and the larger is used.
+   * - Metal1 DC current limit
+     - 1 mA per um of width
+     - kit technology LEF of sg13g2_stdcell, DCCURRENTDENSITY AVERAGE
+   * - Drop allowed on one rail
+     - 1 % of 1.20 V
+     - stated here
+
+The kit values are read from the kit's files where they lie, and the estimate
+is ``rail_estimate()``, whose inputs are named arguments. Its printed result
+follows.
+
+::
+
+    Input                     Value
+    Strap pitch               100 um
+    Row current               2 uA per um of row
+    Rows fed by one rail      2
+    Metal1 sheet resistance   0.135 ohm/sq (LEF RESISTANCE RPERSQ), typical 0.11 ohm/sq (ITF RPSQ)
+    Metal1 DC current limit   1 mA per um of width (LEF DCCURRENTDENSITY AVERAGE)
+    Drop allowed on one rail  1 % of 1.20 V
+
+    Rail  Current mA  Limit mA  EM    Drop mV  Limit mV  IR    Via1 landing  Via1
+    0.16  0.200       0.160     fail  4.22     12.0      pass  0.29          fail
+    0.20  0.200       0.200     pass  3.38     12.0      pass  0.29          fail
+    0.30  0.200       0.300     pass  2.25     12.0      pass  0.29          pass
+
+    Widest strap pitch for the 0.30 um rail: 150 um by EM, 231 um by IR drop
+
+The 0.30 um rail carries 0.20 mA against a limit of 0.30 mA and drops 2.25 mV
+against 12 mV. At this row current it holds up to a strap pitch of 150 um by
+electromigration and 231 um by drop, so the tile's power grid must keep its
+straps within 150 um. At the same inputs the 0.20 um rail sits exactly at its
+current limit and the 0.16 um rail fails it. The kit's LEF gives no
+temperature for its DC limit, and the Via1 current at a strap is not estimated
+here.
+
+8. Fixed template
+=================
+
+The fixed numbers are listed in the next table. Heights are in um from the VSS
+edge, the bottom of the cell. The N and P Activ widths are shared in the ratio
+1 to 1.5 (``P_TO_N``), as in ``sg13g2_inv_1``, and rounded to 0.01 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Field
+     - Value
+     - Derivation
+   * - ``tracks``
+     - 6
+     - working value, section 10
+   * - ``height``
+     - 2.52
+     - 6 x 0.42
+   * - ``site_width``
+     - 0.48
+     - one Metal2 pitch
+   * - ``rail_layer``, ``rail_width``
+     - Metal1, 0.30
+     - section 7
+   * - ``nact_bottom``
+     - 0.33
+     - rail/2 + M1.b + M1.c1 - Cnt.c
+   * - ``nact_top``
+     - 0.83
+     - N Activ of 0.50
+   * - ``nwell_edge``
+     - 1.14
+     - nact_top + NW.d
+   * - ``pact_bottom``
+     - 1.45
+     - nwell_edge + NW.c
+   * - ``pact_top``
+     - 2.19
+     - height - 0.33, P Activ of 0.74
+   * - ``psd_bottom``
+     - 1.14
+     - midway between nact_top + pSD.j and pact_bottom - pSD.i
+   * - ``psd_top``
+     - 2.52
+     - top edge
+   * - ``gate_contact_y``
+     - 1.14
+     - midway between nact_top and pact_bottom
+   * - ``activ_inset``
+     - 0.105
+     - Act.b/2, rounded up to the grid
+   * - ``poly_inset``
+     - 0.09
+     - Gat.b/2
+   * - ``metal1_inset``
+     - 0.09
+     - M1.b/2
+   * - ``metal2_inset``
+     - 0.105
+     - Mn.b/2, rounded up to the grid
+   * - ``pin_width``
+     - 0.20
+     - Mn.a
+   * - ``pin_length``
+     - 0.72
+     - larger of 0.42 + Vn.a + 2 Vn.c1 (0.71) and Mn.d / Mn.a (0.72)
+   * - ``free_tracks``
+     - 2
+     - common-gate column, 0.72 um of slack
+   * - ``split_free_tracks``
+     - 1
+     - split-gate column with stacked contacts, 0.42 um of slack
+   * - ``split_nact_top``
+     - 0.71
+     - split-gate N Activ of 0.38
+   * - ``split_pact_bottom``
+     - 1.63
+     - split_nact_top + 0.92, split-gate P Activ of 0.56
+
+The widest devices of each column kind at six tracks follow from these
+numbers. A common-gate column takes an N device of 0.50 um and a P device of
+0.74 um. A split-gate column with stacked contacts takes 0.38 um and 0.56 um.
+
+9. Implants at the edges and the tap
+=====================================
+
+The pSD band runs from ``psd_bottom`` to the top edge of every cell and joins
+the band of the flipped row over the VDD rail. It cannot stop short of the
+edge, because the P Activ ends at 2.19 um and pSD.i needs the pSD to reach
+0.30 um beyond the PFET gate, that is 2.49 um (SG13G2 Layout Rules, section
+5.10). No Activ lies under the rails, since the cells carry no ties.
+
+The tap ``tl_tap_1`` is two sites (0.96 um) wide, which is 2.4 % of a row at
+a 40 um tap pitch. Its NWell tie is N+ Activ and must keep pSD.d1 from every
+pSD, so it sits in a notch of the pSD band. The band of the neighbours is
+carried into the tap as two strips of pSD.a (0.31 um) at its sides, so that
+a neighbour's P+ Activ keeps pSD.c, and a tap at the end of a row keeps a
+strip of legal width. The tie is held NW.e inside the NWell and 0.24 um below
+the top edge, where the pSD of the flipped row begins. The substrate tie is P+
+Activ on a pSD island below the NWell edge. The island keeps pSD.b to the
+strips and to the island of a tap beside it, and pSD.d to the N Activ of a
+neighbour. The numbers are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Shape
+     - Span (um)
+     - Rule that binds
+   * - pSD strips
+     - x 0 to 0.31 and 0.65 to 0.96, y 1.14 to 2.52
+     - pSD.a, pSD.c of the neighbour
+   * - NWell tie Activ
+     - x 0.34 to 0.62, y 1.38 to 2.28
+     - pSD.d1, NW.e
+   * - pSD island
+     - x 0.155 to 0.805, y 0.30 to 0.83
+     - pSD.b between taps and to the strips, pSD.d
+   * - Substrate tie Activ
+     - x 0.185 to 0.775, y 0.33 to 0.80
+     - pSD.c1, NW.f
+
+The tap is also the end cap of every row, because its NWell spans its whole
+width and encloses the P Activ of its neighbour by more than NW.c.
+
+10. Height
+==========
+
+Six tracks (2.52 um) is the working value. At five tracks with the 0.30 um
+rail no column kind leaves a free Metal1 track, while six tracks leave two for
+the common-gate column and one for the split-gate column with stacked
+contacts. The MUX4 and the latch need at least one free track for their
+internal nets, and Metal3 is not used inside cells.
+
+The height is confirmed by the MUX4 and the latch drawn at five tracks (split
+gates with side-by-side contacts at the 1.26 um pitch) and at six tracks
+(stacked contacts). That is the work of the next issue, which fixes the height
+that gives the smaller MUX4 area with two hit-points on every signal pin.
+
+11. Rules
+=========
+
+The rule values read by the study command are listed below as it prints them.
+M1.e (0.22 um, section 5.16) is read only for a rail wider than 0.30 um and is
+therefore not in the list.
+
+::
+
+    Rule        Value  Section  Description
+    Act.b       0.21   5.5      Activ space or notch
+    Cnt.a       0.16   5.14     Cont width
+    Cnt.b       0.18   5.14     Cont space
+    Cnt.c       0.07   5.14     Activ enclosure of Cont
+    Cnt.c       0.05   8.1.2    Activ enclosure of Cont inside DigiBnd
+    Cnt.d       0.07   5.14     GatPoly enclosure of Cont
+    Cnt.e       0.14   5.14     Cont on GatPoly space to Activ
+    Cnt.f       0.11   5.14     Cont on Activ space to GatPoly
+    Gat.a       0.13   5.8      GatPoly width
+    Gat.b       0.18   5.8      GatPoly space or notch
+    Gat.c       0.18   5.8      GatPoly extension over Activ (end cap)
+    Gat.d       0.07   5.8      GatPoly space to Activ
+    M1.a        0.16   5.16     Metal1 width
+    M1.b        0.18   5.16     Metal1 space or notch
+    M1.c1       0.05   5.16     Metal1 endcap enclosure of Cont
+    M1.e.width  0.30   5.16     Metal1 width above which M1.e applies
+    Mn.a        0.20   5.17     Metal(n) width
+    Mn.b        0.21   5.17     Metal(n) space or notch
+    Mn.d        0.144  5.17     Metal(n) area
+    NW.c        0.31   5.1      NWell enclosure of P+Activ
+    NW.d        0.31   5.1      NWell space to external N+Activ
+    V1.a        0.19   5.19     Via1 width
+    V1.c1       0.05   5.19     Metal1 endcap enclosure of Via1
+    Vn.a        0.19   5.20     Via(n) width
+    Vn.c1       0.05   5.20     Metal(n) endcap enclosure of Via(n)
+    pSD.i       0.30   5.10     pSD enclosure of PFET gate
+    pSD.j       0.30   5.10     pSD space to NFET gate
+
+12. References
+==============
+
+The template is derived from the documents below.
+
+- SG13G2 Layout Rules, Rev. 0.4 (IHP open PDK), sections 5.1, 5.5, 5.8, 5.10,
+  5.14, 5.16, 5.17, 5.19, 5.20 and 8.1.
+- Hesham, Nassar, Mostafa, "Design and implementation of energy-efficient
+  near-threshold standard cell library for IoT applications", section 2.1.
