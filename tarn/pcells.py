@@ -138,7 +138,41 @@ def mos_stack(kind="n", widths="0.5", lengths="", gaps="", align="bottom", gate_
             raise PCellError(f"MosStack: diffusion {index} is narrower than a contacted Activ ({contacted:.2f} um)")
     if chosen and contact_y < rules["Cnt.e"] + rules["Cnt.a"] / 2 - EPSILON:
         raise PCellError(f"MosStack: gate contact {contact_y} um from the Activ breaks Cnt.e")
+    for index in chosen:
+        check_gate_contact(stack, index, rules)
     return stack
+
+
+def gap(first, second):
+    """Corner-to-corner distance between two boxes (x0, y0, x1, y1)."""
+    across = max(0.0, first[0] - second[2], second[0] - first[2])
+    along = max(0.0, first[1] - second[3], second[1] - first[3])
+    return math.hypot(across, along)
+
+
+def check_gate_contact(stack, gate, rules=RULES):
+    """A gate contact must keep M1.b to the source and drain pads and Gat.b to the other gates."""
+    x, y = gate_contact(stack, gate, rules)
+    half_cont = rules["Cnt.a"] / 2
+    metal = (x - half_cont - rules["M1.c1"], y - half_cont, x + half_cont + rules["M1.c1"], y + half_cont)
+    for index, (_, _, contact) in enumerate(stack.diffusions):
+        if not contact:
+            continue
+        x0, x1, rows = contact_column(stack, index, rules)
+        pad = (x0, rows[0] - rules["M1.c1"], x1, rows[-1] + rules["Cnt.a"] + rules["M1.c1"])
+        if gap(metal, pad) < rules["M1.b"] - EPSILON:
+            raise PCellError(f"MosStack: the Metal1 of gate {gate}'s contact comes {gap(metal, pad):.3f} um "
+                             f"from the pad of diffusion {index}, under M1.b ({rules['M1.b']} um)")
+    half_pad = half_cont + rules["Cnt.d"]
+    poly = (x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+    for index, (g0, g1) in enumerate(stack.gates):
+        if index == gate:
+            continue
+        y0, y1 = finger_band(stack, index)
+        line = (g0, y0 - stack.gate_reach, g1, y1 + stack.gate_reach)
+        if gap(poly, line) < rules["Gat.b"] - EPSILON:
+            raise PCellError(f"MosStack: the poly pad of gate {gate}'s contact comes {gap(poly, line):.3f} um "
+                             f"from gate {index}, under Gat.b ({rules['Gat.b']} um)")
 
 
 def finger_band(stack, index):

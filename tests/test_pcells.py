@@ -2,6 +2,10 @@
 # tests/test_pcells.py : PCell parameters and drawings
 # ==============================================================================
 
+import os
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -149,3 +153,26 @@ def test_cell_fits_the_row(name):
     assert box.bottom == 0 and box.left == 0
     assert box.height() == pytest.approx(TEMPLATE.height)
     assert round(box.width() / TEMPLATE.site_width, 6) == MODULES[name].SITES
+
+
+def test_gate_contact_keeps_metal1_space_to_a_wide_split_device():
+    # Two Cont rows in 0.60 um end their pad at the Activ edge, 0.045 um beside
+    # the gate contact's pad: 0.25 um out leaves hypot(0.045, 0.17) = 0.176 um.
+    with pytest.raises(PCellError, match=r"under M1\.b"):
+        mos_stack(widths="0.60", contact_gates="0", contact_y=0.25)
+    mos_stack(widths="0.60", contact_gates="0", contact_y=0.26)
+
+
+def test_gate_contact_keeps_poly_space_to_the_next_gate():
+    with pytest.raises(PCellError, match=r"under Gat\.b"):
+        mos_stack(widths="0.5 0.5", gaps="u", contact_gates="0", contact_y=0.31, contact_offset=0.2)
+
+
+def test_klayout_application_loads_the_library():
+    root = Path(__file__).resolve().parent.parent
+    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(root))
+    done = subprocess.run(["klayout", "-b", "-rm", "klayout/tarn_lattice.py",
+                           "-r", "tests/cases/klayout_library_probe.py"],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert f"pcells: {' '.join(sorted(PCELLS))}" in done.stdout

@@ -24,6 +24,11 @@ cell for comparison.
 | `tl_inv_1` | Y = !A | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
 | `tl_tap_1` | NWell and substrate ties | 2 | 2.4192 | none | |
 
+Areas are those of the cell boundary, as in the kit's LEF. The specification
+row `inv_1_area` is judged by `signoff` on the bounding box of every drawn
+shape, which includes the halves of the rails beyond the boundary, and gives
+4.0608 um2 for `tl_inv_1` in `signoff run signoff/tarn.toml`.
+
 The rest of the plan (latch, MUX4, flip-flop, MUX2, tri-state buffer, buffer,
 tie cells, filler and the switch-box tile) is not built yet and stands in
 `signoff/pending`.
