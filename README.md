@@ -19,10 +19,10 @@ the documents under `doc/`.
 The cells built so far are listed below, with the area of the nearest kit
 cell for comparison.
 
-| Cell | Function | Sites | Area (um2) | Kit cell | Kit area (um2) |
-|---|---|---|---|---|---|
-| `tl_inv_1` | Y = !A | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
-| `tl_tap_1` | NWell and substrate ties | 2 | 2.4192 | none | |
+| Cell | Function | Devices (W/L, um) | Sites | Area (um2) | Kit cell | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| `tl_inv_1` | Y = !A | N 0.50/0.13, P 0.74/0.13 | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
+| `tl_tap_1` | NWell and substrate ties | none | 2 | 2.4192 | none | |
 
 Areas are those of the cell boundary, as in the kit's LEF. The specification
 row `inv_1_area` is judged by `signoff` on the bounding box of every drawn
