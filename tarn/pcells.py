@@ -10,7 +10,7 @@ import klayout.db as db
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.rules import load_rules
-from tarn.template import TEMPLATE, snap_up
+from tarn.template import TEMPLATE, contacted_activ, gate_pad, snap_up
 
 RULES = load_rules()
 EPSILON = 1e-6
@@ -97,7 +97,7 @@ def mos_stack(kind="n", widths="0.5", lengths="", gaps="", align="bottom", gate_
     gaps = gaps.replace(",", "").replace(" ", "") or "c" * (len(widths) - 1)
     if len(gaps) != len(widths) - 1 or set(gaps) - {"c", "u"}:
         raise PCellError(f"MosStack: gaps {gaps!r} must be one c or u for each of the {len(widths) - 1} inner diffusions")
-    contacted = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    contacted = contacted_activ(rules)
     for width in widths:
         if width < rules["Act.a"] - EPSILON:
             raise PCellError(f"MosStack: finger width {width} um is under Act.a ({rules['Act.a']} um)")
@@ -163,7 +163,7 @@ def check_gate_contact(stack, gate, rules=RULES):
         if gap(metal, pad) < rules["M1.b"] - EPSILON:
             raise PCellError(f"MosStack: the Metal1 of gate {gate}'s contact comes {gap(metal, pad):.3f} um "
                              f"from the pad of diffusion {index}, under M1.b ({rules['M1.b']} um)")
-    half_pad = half_cont + rules["Cnt.d"]
+    half_pad = gate_pad(rules) / 2
     poly = (x - half_pad, y - half_pad, x + half_pad, y + half_pad)
     for index, (g0, g1) in enumerate(stack.gates):
         if index == gate:
@@ -236,7 +236,7 @@ def draw_mos_stack(drawing, stack, rules=RULES):
         drawing.box(layers.GATPOLY, g0, bottom, g1, top)
 
     # Gate contacts on poly pads beside the Activ
-    pad = cont + 2 * rules["Cnt.d"]
+    pad = gate_pad(rules)
     for index in stack.contact_gates:
         g0, g1 = stack.gates[index]
         x, y = gate_contact(stack, index, rules)

@@ -28,13 +28,16 @@ def build(layout):
 
     # Devices
     gap = round(T.pact_bottom - T.nact_top, 3)
-    source_to_gate = RULES["Cnt.a"] / 2 + RULES["Cnt.f"] + RULES["Gat.a"] / 2
-    nparams = {
-        "kind": "n", "widths": f"{T.n_width_max}", "align": "bottom", "gate_side": "top",
-        "gate_reach": gap, "contact_gates": "0", "contact_offset": -source_to_gate,
-        "contact_y": round(T.gate_contact_y - T.nact_top, 3),
-    }
-    origin_x = round(GATE_X - sum(mos_stack(**nparams).gates[0]) / 2, 3)
+    nparams = {"kind": "n", "widths": f"{T.n_width_max}", "align": "bottom", "gate_side": "top",
+               "gate_reach": gap, "contact_gates": "0",
+               "contact_y": round(T.gate_contact_y - T.nact_top, 3)}
+
+    # Gate contact over the source column, clear of the drain strap
+    plain = mos_stack(**{**nparams, "contact_gates": ""})
+    source = contact_column(plain, 0)
+    gate_x = sum(plain.gates[0]) / 2
+    nparams["contact_offset"] = round((source[0] + source[1]) / 2 - gate_x, 3)
+    origin_x = round(GATE_X - gate_x, 3)
     nmos = cells.place("MosStack", nparams, origin_x, T.nact_bottom)
     pmos = cells.place("MosStack", {
         "kind": "p", "widths": f"{T.p_width_max}", "align": "top", "gate_side": "bottom",
