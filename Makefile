@@ -2,26 +2,44 @@
 # Makefile : builds, tests and signs off the tarn-lattice library
 # ==============================================================================
 
-PYTHON  ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
+VENV    := .venv
+
+# Without PYTHON=..., the first run makes .venv from requirements.txt
+ifeq ($(origin PYTHON),undefined)
+PYTHON  := $(VENV)/bin/python
+SETUP   := $(VENV)/installed
+endif
 CONFIG  := signoff/tarn.toml
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all gds lef verilog extract library views test signoff pending check clean
+.PHONY: all setup gds lef verilog extract library views test signoff pending check clean
 
 all: library
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+setup: $(SETUP)
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-gds:
+gds: $(SETUP)
 	$(PYTHON) -m tarn.build --out build/gds $(CELLS)
 
 lef: gds
 	$(PYTHON) -m tarn.lef --gds build/gds --schematics cells --out build/lef $(CELLS)
 
-verilog:
+verilog: $(SETUP)
 	$(PYTHON) -m tarn.verilog --out build/verilog $(CELLS)
 
 extract: gds
@@ -38,7 +56,7 @@ views: lef verilog
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -22,8 +22,16 @@ instead of 0.07 um.
 The numbers are derived from the SG13G2 Layout Rules, Rev. 0.4, by the height
 study in ``tarn/template.py`` and are fixed once in its ``TEMPLATE``. Every
 PCell and cell reads them from there, so a change of the track count rebuilds
-the whole library. The rule values are kept in ``tarn/sg13g2_rules.toml`` with
-their names and sections, and the study reads every value through them.
+the whole library. Every rule value is read from the kit under ``$PDK_ROOT``,
+from the technology file of the kit's KLayout DRC deck
+(``sg13g2_tech_default.json``), which holds the values that the deck signs
+off with. Mn.c1 is not in that file and is read from the kit's PCell
+technology file (``sg13g2_tech.json``). ``tarn/sg13g2_rules.toml`` keeps only
+what the kit's files lack: each rule's name, section and description for the
+citations, and its key in the kit's file (Cnt.c is ``Cnt_c``, and inside
+DigiBnd ``Cnt_c_digibnd``). The drawing grid, the layer numbers and the
+routing pitches are read from the kit in the same way, from the same JSON
+file, the KLayout layer table and the technology LEF.
 
 2. Method
 =========

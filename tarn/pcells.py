@@ -10,7 +10,7 @@ import klayout.db as db
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.rules import load_rules
-from tarn.template import TEMPLATE, contacted_activ, gate_pad, snap_up
+from tarn.template import GRID, TEMPLATE, contacted_activ, gate_pad, snap_up
 
 RULES = load_rules()
 EPSILON = 1e-6
@@ -33,7 +33,7 @@ def numbers(text, what):
     return values
 
 
-def on_grid(value, step=0.005):
+def on_grid(value, step=GRID):
     return abs(value / step - round(value / step)) < EPSILON
 
 
@@ -79,7 +79,7 @@ def contact_rows(y0, y1, rules=RULES):
     count = contact_count(y1 - y0, rules)
     pitch = rules["Cnt.a"] + rules["Cnt.b"]
     span = count * rules["Cnt.a"] + (count - 1) * rules["Cnt.b"]
-    first = round((y0 + y1 - span) / 2 / 0.005) * 0.005
+    first = round((y0 + y1 - span) / 2 / GRID) * GRID
     return [round(first + index * pitch, 3) for index in range(count)]
 
 
@@ -102,12 +102,12 @@ def mos_stack(kind="n", widths="0.5", lengths="", gaps="", align="bottom", gate_
         if width < rules["Act.a"] - EPSILON:
             raise PCellError(f"MosStack: finger width {width} um is under Act.a ({rules['Act.a']} um)")
         if not on_grid(width):
-            raise PCellError(f"MosStack: finger width {width} um is off the 5 nm grid")
+            raise PCellError(f"MosStack: finger width {width} um is off the {GRID * 1000:g} nm grid")
     for length in lengths:
         if length < rules["Gat.a"] - EPSILON:
             raise PCellError(f"MosStack: gate length {length} um is under Gat.a ({rules['Gat.a']} um)")
         if not on_grid(length):
-            raise PCellError(f"MosStack: gate length {length} um is off the 5 nm grid")
+            raise PCellError(f"MosStack: gate length {length} um is off the {GRID * 1000:g} nm grid")
     if align not in ("bottom", "top"):
         raise PCellError(f"MosStack: align {align!r} is neither bottom nor top")
     if gate_side not in ("bottom", "top"):
@@ -383,7 +383,8 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("gate_reach", self.TypeDouble, "Poly reach on the gate side (um)", default=0.0)
         self.param("contact_gates", self.TypeString, "Gates with a contact", default="")
         self.param("contact_offset", self.TypeDouble, "Gate contact offset in x (um)", default=0.0)
-        self.param("contact_y", self.TypeDouble, "Gate contact from the Activ (um)", default=0.22)
+        self.param("contact_y", self.TypeDouble, "Gate contact from the Activ (um)",
+                   default=round(RULES["Cnt.e"] + RULES["Cnt.a"] / 2, 3))
 
     def display_text_impl(self):
         return f"MosStack({self.kind}, {self.widths})"

@@ -3,22 +3,32 @@
 # ==============================================================================
 
 import math
-import os
 import re
 from dataclasses import dataclass, fields
-from pathlib import Path
 
-from tarn.rules import RULES_FILE, RuleError, load_rules
+from tarn.rules import KIT, RULES_FILE, RuleError, kit_file, lef_layer_value, load_rules, positive
 
-GRID = 0.005
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def read_kit_pitches(pdk_root=None, kit=KIT):
+    """Metal1 track pitch and Metal2 column pitch of the kit's technology LEF."""
+    lef = kit_file(KIT_LEF, pdk_root, kit)
+    text = lef.read_text()
+    return (lef_layer_value(text, "Metal1", "PITCH", lef.name),
+            lef_layer_value(text, "Metal2", "PITCH", lef.name))
+
+
+GRID = load_rules()["grid"]
 
 # ------------------------------------------------------------------------------
 # Decisions
 # ------------------------------------------------------------------------------
 
+# The site is one Metal2 pitch wide, so that pins sit on the kit's columns
+TRACK_PITCH, SITE_WIDTH = read_kit_pitches()
+
 TRACKS       = 6
-TRACK_PITCH  = 0.42
-SITE_WIDTH   = 0.48
 RAIL_LAYER   = "Metal1"
 RAIL_WIDTH   = 0.30
 
@@ -262,8 +272,6 @@ def study(rules_file=RULES_FILE, rails=STUDY_RAILS, columns=COLUMNS, rule_sets=N
 # Rail width, electromigration and IR drop
 # ------------------------------------------------------------------------------
 
-KIT          = "ihp-sg13g2"
-KIT_LEF      = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KIT_ITF      = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 
 STRAP_PITCH  = 100.0    # um between the straps that feed one rail
@@ -283,35 +291,6 @@ class KitMetal1:
     typical_resistance:  float   # ohm per square, typical extraction
     current_density:     float   # mA per um of width, technology LEF
     source:              str
-
-
-def kit_file(relative, pdk_root=None, kit=KIT):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk")
-    path = root / kit / relative
-    if not path.is_file():
-        raise RuleError(f"{path}: kit file not found")
-    return path
-
-
-def lef_layer_value(text, layer, key, source):
-    block = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}\b", text, re.M | re.S)
-    if not block:
-        raise RuleError(f"{source}: no LAYER {layer}")
-    for line in block.group(1).splitlines():
-        match = re.match(rf"\s*{key}\s+(\S+)\s*;", line.split("#")[0])
-        if match:
-            return positive(match.group(1), f"{source}: LAYER {layer} {key}")
-    raise RuleError(f"{source}: LAYER {layer} has no {key}")
-
-
-def positive(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RuleError(f"{what} is {text!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise RuleError(f"{what} is {text!r}, not a positive number")
-    return value
 
 
 def read_kit_metal1(pdk_root=None, kit=KIT):
@@ -591,8 +570,8 @@ def rule_lines(rule_sets):
             rule = rules.rule(name)
             if rule not in seen:
                 seen.append(rule)
-                rows.append([rule.name, um(rule.value), rule.section, rule.text])
-    return table(["Rule", "Value", "Section", "Description"], rows)
+                rows.append([rule.name, um(rule.value), rule.section, f"{rule.source} {rule.key}", rule.text])
+    return table(["Rule", "Value", "Section", "Kit file and key", "Description"], rows)
 
 
 def report(rules_file=RULES_FILE, kit=None):
@@ -614,7 +593,7 @@ def report(rules_file=RULES_FILE, kit=None):
     lines += estimate_lines(digital, kit)
     lines += ["", f"Fixed template, {template.tracks} tracks, DigiBnd", ""]
     lines += template_lines(template)
-    lines += ["", f"Rules read, from {general.source} (SG13G2 Layout Rules)", ""]
+    lines += ["", "Rules read from the kit, with their sections in the SG13G2 Layout Rules", ""]
     lines += rule_lines((general, digital))
     return "\n".join(lines) + "\n"
 

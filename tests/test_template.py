@@ -13,9 +13,9 @@ from tarn.rules import RuleError, load_rules
 from tarn.template import (COMMON, KIT_ITF, KIT_LEF, RAIL_WIDTH, SIDE, STACKED, TEMPLATE, TRACKS,
                            KitMetal1, RailError, column_gap, column_stack, common_gate_gap,
                            fix_template, free_tracks, pad_to_activ, rail_clearance, rail_estimate,
-                           rail_space_name, rail_term, read_kit_metal1, report, side_by_side_offset,
-                           side_by_side_pitch, stacked_contact_gap, study, study_lines, study_row,
-                           worked_lines)
+                           rail_space_name, rail_term, read_kit_metal1, read_kit_pitches, report,
+                           side_by_side_offset, side_by_side_pitch, stacked_contact_gap, study,
+                           study_lines, study_row, worked_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -218,13 +218,18 @@ def test_m1e_is_read_only_above_its_threshold():
 
 
 @pytest.mark.parametrize("case, name, message", [
-    ("rules_garbled.toml", "M1.b", "not a non-negative number"),
+    ("rules_bare.toml", "M1.b", "has no kit key"),
     ("rules_nosection.toml", "Gat.c", "has no section"),
-    ("rules_digibnd_garbled.toml", "Cnt.c", "not a non-negative number"),
 ])
 def test_garbled_rule_file_is_refused(case, name, message):
     with pytest.raises(RuleError, match=rf"{case}: rule {re.escape(name)} .*{message}"):
         study(rules_file=CASES / case)
+
+
+def test_study_rules_are_the_kits():
+    for rules in (GENERAL, DIGITAL):
+        for name in read_names():
+            assert rules.rule(name).source in ("sg13g2_tech_default.json", "sg13g2_tech.json"), name
 
 
 # ------------------------------------------------------------------------------
@@ -360,6 +365,37 @@ def test_kit_files_are_parsed(tmp_path):
 def test_wrong_kit_is_refused():
     with pytest.raises(RuleError, match="nokit.*kit file not found"):
         read_kit_metal1(kit="nokit")
+    with pytest.raises(RuleError, match="nokit.*kit file not found"):
+        read_kit_pitches(kit="nokit")
+
+
+PITCHES = """LAYER Metal1
+  TYPE\t\tROUTING ;
+  PITCH\t\t0.42 ;
+END Metal1
+
+LAYER Metal2
+  TYPE\t\tROUTING ;
+  PITCH\t\t0.48 ;
+END Metal2
+"""
+
+
+def test_pitches_are_read_from_the_kit(tmp_path):
+    write_kit(tmp_path, PITCHES, ITF)
+    assert read_kit_pitches(tmp_path) == (0.42, 0.48)
+    assert (TEMPLATE.track_pitch, TEMPLATE.site_width) == read_kit_pitches()
+
+
+@pytest.mark.parametrize("lef, message", [
+    (PITCHES.replace("0.48", "-0.48"), "LAYER Metal2 PITCH is '-0.48', not a positive number"),
+    (PITCHES.replace("  PITCH\t\t0.42 ;\n", ""), "LAYER Metal1 has no PITCH"),
+    (PITCHES.replace("0.42", "x0.42"), "LAYER Metal1 PITCH is 'x0.42', not a number"),
+])
+def test_garbled_pitch_is_refused(tmp_path, lef, message):
+    write_kit(tmp_path, lef, ITF)
+    with pytest.raises(RuleError, match=re.escape(message)):
+        read_kit_pitches(tmp_path)
 
 
 @pytest.mark.parametrize("lef, itf, message", [

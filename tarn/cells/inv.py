@@ -6,7 +6,7 @@ from tarn import layers
 from tarn.drawing import Drawing
 from tarn.library import Assembly
 from tarn.pcells import RULES, contact_column, gate_contact, mos_stack
-from tarn.template import TEMPLATE as T
+from tarn.template import GRID, TEMPLATE as T
 
 NAME = "tl_inv_1"
 SITES = 3
@@ -64,6 +64,6 @@ def build(layout):
     gate_x, _ = gate_contact(nmos, 0)
     draw.box(layers.METAL1, T.column_x(PIN_A) - RULES["V1.a"] / 2 - RULES["V1.c1"], T.gate_contact_y - landing,
              origin_x + gate_x + cont / 2 + endcap, T.gate_contact_y + landing)
-    draw.box(layers.METAL1, origin_x + drain_n[1] - 0.005, T.gate_contact_y - landing,
+    draw.box(layers.METAL1, origin_x + drain_n[1] - GRID, T.gate_contact_y - landing,
              T.column_x(PIN_Y), T.gate_contact_y + landing)
     return cells.finish()

@@ -2,5 +2,9 @@
 # tests/cases/rules_syntax.toml : rule table that is not valid TOML
 # ==============================================================================
 
+[sources]
+deck  = { file = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json", table = "drc_rules" }
+pcell = { file = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",   table = "techParams" }
+
 [rules]
-"M1.a"   = { value = 0.16,  section = "5.16", text = "Metal1 width"
+"M1.a" = { key = "M1_a", section = "5.16"

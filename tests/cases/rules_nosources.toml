@@ -1,6 +1,6 @@
 # ==============================================================================
-# tests/cases/rules_nan.toml : rule table with Cnt.b given as nan
+# tests/cases/rules_nosources.toml : rule table that names no kit file
 # ==============================================================================
 
 [rules]
-"Cnt.b"  = { value = nan,   section = "5.14", text = "Cont space" }
+"M1.a" = { key = "M1_a", section = "5.16", text = "Metal1 width" }

@@ -44,7 +44,7 @@ installed, and none of their files is copied into the repository.
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
 | Magic, Netgen, ngspice | run by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rules, models, decks and the kit cells compared against |
-| GNU make, Python 3.11 or newer | builds and tests |
+| GNU make, Python 3.11 or newer with `venv` | builds and tests |
 
 `signoff` judges what the project has built. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -65,10 +65,20 @@ then runs pytest, then `signoff run signoff/tarn.toml` whole, then prints
 
     make check
 
+The first run of either command makes a Python environment in `.venv` with
+`python3 -m venv` and installs the packages of `requirements.txt` into it
+(`klayout` and `pytest`, from PyPI), so nothing else is installed by hand.
+It is made again whenever `requirements.txt` changes. Another interpreter
+that has both packages can be named with `PYTHON=...`, and then no `.venv`
+is made.
+
 `make views` copies the rebuilt LEF and Verilog over the committed ones in
 `lef/` and `verilog/`, which `signoff` compares with each fresh build. Use
-`make gds` to remake the layouts alone. The Python interpreter is chosen with
-`PYTHON=...` and must have `klayout` and `pytest` (see `requirements.txt`).
+`make gds` to remake the layouts alone.
+
+The rule values, layer numbers, drawing grid and routing pitches are read
+from the kit under `$PDK_ROOT` on every build, as described in
+`doc/template.rst`.
 
 ## 4. PCells in KLayout
 
