@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/tarn.toml
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all gds lef verilog extract library views test signoff pending check clean
+.PHONY: all gds lef access verilog extract library views test signoff pending check clean
 
 all: library
 
@@ -20,6 +20,10 @@ gds:
 
 lef: gds
 	$(PYTHON) -m tarn.lef --gds build/gds --schematics cells --out build/lef $(CELLS)
+
+# Hit-points of the signal pins, by OpenROAD pin access on the built LEF
+access: lef
+	$(PYTHON) -m tarn.access --lef build/lef --out build/access $(CELLS)
 
 verilog:
 	$(PYTHON) -m tarn.verilog --out build/verilog $(CELLS)
@@ -52,6 +56,7 @@ pending:
 check: library
 	@status=0; \
 	$(MAKE) test || status=1; \
+	$(MAKE) access || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status

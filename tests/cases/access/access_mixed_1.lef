@@ -1,0 +1,52 @@
+# ==============================================================================
+# access_mixed_1.lef : short pin first, full pin second
+# ==============================================================================
+
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO access_mixed_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN access_mixed_1 0 0 ;
+  SIZE 0.96 BY 2.52 ;
+  SYMMETRY X Y ;
+  SITE TarnSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 0.69 0.34 0.99 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 0.69 0.82 1.41 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 2.37 0.96 2.67 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.15 0.96 0.15 ;
+    END
+  END VSS
+END access_mixed_1
+
+END LIBRARY

@@ -41,6 +41,7 @@ installed, and none of their files is copied into the repository.
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
+| OpenROAD (`openroad`) | pin access analysis of the LEF abstracts (`make access`) |
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
 | Magic, Netgen, ngspice | run by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rules, models, decks and the kit cells compared against |
@@ -60,10 +61,19 @@ and the extracted netlists to `build/extracted/`.
     make library
 
 The tests and the sign-off run with the next command, which builds first,
-then runs pytest, then `signoff run signoff/tarn.toml` whole, then prints
-`signoff/pending`. It fails when any of them fails.
+then runs pytest, then the hit-point count, then `signoff run
+signoff/tarn.toml` whole, then prints `signoff/pending`. It fails when any
+of them fails.
 
     make check
+
+`make access` counts the hit-points of every signal pin with OpenROAD's
+`pin_access` on the built LEF, in a run folder of each cell under
+`build/access/`. A hit-point is an access point with a Via2 on the tile's
+routing grid, which has Metal2 tracks at an x offset of 0.24 um and a pitch
+of 0.48 um, and Metal3 tracks at a y offset of 0 and a pitch of 0.42 um,
+both from a core origin on the site grid. A pin with fewer than two fails.
+Access points that OpenROAD places between the tracks are not counted.
 
 `make views` copies the rebuilt LEF and Verilog over the committed ones in
 `lef/` and `verilog/`, which `signoff` compares with each fresh build. Use
