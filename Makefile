@@ -13,7 +13,7 @@ endif
 CONFIG  := signoff/tarn.toml
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef verilog extract library views test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract library views test signoff pending check clean
 
 all: library
 
@@ -38,6 +38,10 @@ gds: $(SETUP)
 
 lef: gds
 	$(PYTHON) -m tarn.lef --gds build/gds --schematics cells --out build/lef $(CELLS)
+
+# Hit-points of the signal pins, by OpenROAD pin access on the built LEF
+access: lef
+	$(PYTHON) -m tarn.access --lef build/lef --out build/access $(CELLS)
 
 verilog: $(SETUP)
 	$(PYTHON) -m tarn.verilog --out build/verilog $(CELLS)
@@ -70,6 +74,7 @@ pending:
 check: library
 	@status=0; \
 	$(MAKE) test || status=1; \
+	$(MAKE) access || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status
