@@ -29,6 +29,8 @@ def check(name, parameters):
     """Raises the PCell's own error, which KLayout would only log."""
     if name == "MosStack":
         return pcells.mos_stack(**parameters)
+    if name == "EulerPair":
+        return pcells.euler_pair(**parameters)
     if name == "PinStrap":
         return pcells.pin_strap(**parameters)
     if name in ("RowFrame", "TapCell", "FillCell"):

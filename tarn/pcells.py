@@ -247,6 +247,560 @@ def draw_mos_stack(drawing, stack, rules=RULES):
 
 
 # ------------------------------------------------------------------------------
+# EulerPair geometry
+# ------------------------------------------------------------------------------
+
+ROWS = ("n", "p")
+SPLIT_MODES = ("stacked", "side")
+PAD_MODES = ("rail", "centre")
+
+
+@dataclass
+class PairSlot:
+    row: str
+    column: int
+    gate: str
+    width: float
+    left: str
+    right: str
+
+
+@dataclass
+class PairDiffusion:
+    row: str
+    boundary: int
+    net: str
+    x0: float
+    x1: float
+    contact: bool
+    contact_x: float = 0.0
+    rows: list = field(default_factory=list)
+    side: str = "shared"      # or left, right: whose end it is at a break
+
+    def pad(self, rules=RULES):
+        """Metal1 pad over the Cont column: x0, y0, x1, y1."""
+        half = rules["Cnt.a"] / 2
+        return (round(self.contact_x - half, 3), round(self.rows[0] - rules["M1.c1"], 3),
+                round(self.contact_x + half, 3), round(self.rows[-1] + rules["Cnt.a"] + rules["M1.c1"], 3))
+
+
+@dataclass
+class PairContact:
+    column: int
+    row: str          # n, p, or np for a common gate
+    net: str
+    x: float
+    y: float
+
+    def metal(self, rules=RULES):
+        half = rules["Cnt.a"] / 2
+        return (round(self.x - half - rules["M1.c1"], 3), round(self.y - half, 3),
+                round(self.x + half + rules["M1.c1"], 3), round(self.y + half, 3))
+
+
+@dataclass
+class Pair:
+    columns: int
+    gates: list
+    slots: dict
+    diffusions: list
+    contacts: list
+    activ: list
+    poly: list
+    rails: dict
+    width: float
+
+    def slot(self, row, column):
+        return self.slots.get((row, column))
+
+    def gate_x(self, column):
+        return round(sum(self.gates[column]) / 2, 3)
+
+    def diffusion(self, row, boundary, net=None, side=None):
+        """The diffusion of a row at a boundary; a break has a left and a right one."""
+        found = [item for item in self.diffusions if item.row == row and item.boundary == boundary
+                 and (net is None or item.net == net) and (side is None or item.side == side)]
+        if len(found) != 1:
+            raise PCellError(f"EulerPair: row {row} has {len(found)} diffusions at boundary {boundary}"
+                             + (f" on net {net}" if net else "") + (f" on its {side} side" if side else ""))
+        return found[0]
+
+    def contact(self, column, row=None):
+        found = [item for item in self.contacts if item.column == column and (row is None or row in item.row)]
+        if len(found) != 1:
+            raise PCellError(f"EulerPair: column {column} has {len(found)} gate contacts"
+                             + (f" on its {row} gate" if row else ""))
+        return found[0]
+
+
+def tokens(text):
+    return str(text).replace(",", " ").split()
+
+
+def per_column(text, count, what, default):
+    """Numbers, one per column or one for all; '-' or an empty text takes the default."""
+    words = tokens(text)
+    if not words:
+        return [default] * count
+    if len(words) == 1 and count > 1:
+        words = words * count
+    if len(words) != count:
+        raise PCellError(f"EulerPair: {what} gives {len(words)} values for {count} columns")
+    values = []
+    for word in words:
+        if word == "-":
+            values.append(default)
+            continue
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise PCellError(f"EulerPair: {what}: {word!r} is not a number") from None
+    return values
+
+
+def read_gates(text, row):
+    words = tokens(text)
+    if not words:
+        raise PCellError(f"EulerPair: the {row} gates name no column")
+    return [None if word == "-" else word for word in words]
+
+
+def read_boundaries(text, row, present):
+    """Left and right net at every boundary of a row, with its break flag."""
+    words = tokens(text)
+    columns = len(present)
+    if len(words) != columns + 1:
+        raise PCellError(f"EulerPair: the {row} nets give {len(words)} diffusions for {columns} columns, "
+                         f"which need {columns + 1} (one at each end and one between each two columns)")
+    found = []
+    for index, word in enumerate(words):
+        left = index > 0 and present[index - 1]
+        right = index < columns and present[index]
+        if "|" in word:
+            first, _, second = word.partition("|")
+            if "|" in second:
+                raise PCellError(f"EulerPair: {row} diffusion {index} {word!r} has more than one break")
+            if bool(first) != bool(left) or bool(second) != bool(right):
+                raise PCellError(f"EulerPair: {row} diffusion {index} {word!r} does not match its neighbours "
+                                 f"(a device on the left: {'yes' if left else 'no'}, "
+                                 f"on the right: {'yes' if right else 'no'})")
+            found.append((first or None, second or None, bool(left and right)))
+        elif word == "-":
+            if left or right:
+                raise PCellError(f"EulerPair: {row} diffusion {index} is '-' but a device needs it")
+            found.append((None, None, False))
+        else:
+            if not left and not right:
+                raise PCellError(f"EulerPair: {row} diffusion {index} names {word} but no device is beside it")
+            found.append((word if left else None, word if right else None, False))
+    return found
+
+
+def read_contact(word, column, common, rows_present):
+    """Gate contact specs of one column: {row: (y or None, dx)} or no entry for none."""
+    if word in ("", "*"):
+        return {"np": (None, 0.0)} if common else {row: (None, None) for row in rows_present}
+    parts = word.split("/")
+    if common:
+        if len(parts) != 1:
+            raise PCellError(f"EulerPair: column {column} has one gate, so its contact {word!r} takes no '/'")
+        return {} if word == "-" else {"np": contact_spec(word, column)}
+    if len(parts) != len(rows_present):
+        raise PCellError(f"EulerPair: column {column} has {len(rows_present)} gates, "
+                         f"so its contact {word!r} needs {len(rows_present)} part(s) split by '/'")
+    found = {}
+    for row, part in zip(rows_present, parts):
+        if part != "-":
+            found[row] = contact_spec(part, column)
+    return found
+
+
+def contact_spec(text, column):
+    where, _, shift = text.partition("@")
+    try:
+        y = None if where in ("", "*") else float(where)
+        dx = None if shift == "" else float(shift)
+    except ValueError:
+        raise PCellError(f"EulerPair: column {column} contact {text!r} is not y, y@dx or *@dx") from None
+    return y, dx
+
+
+def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_widths="", p_widths="",
+               length=0.0, spaces="", shifts="", contacts="", split="stacked", pads="centre", rows=0,
+               bare="auto", rails="VSS VDD", template=TEMPLATE, rules=RULES):
+    """Positions of an EulerPair, x from its left edge, y in the row template."""
+    if split not in SPLIT_MODES:
+        raise PCellError(f"EulerPair: split {split!r} is neither stacked nor side")
+    if pads not in PAD_MODES:
+        raise PCellError(f"EulerPair: pads {pads!r} is neither rail nor centre")
+    gates = {"n": read_gates(n_gates, "n"), "p": read_gates(p_gates, "p")}
+    columns = len(gates["n"])
+    if len(gates["p"]) != columns:
+        raise PCellError(f"EulerPair: {columns} n gates but {len(gates['p'])} p gates")
+    for index in range(columns):
+        if gates["n"][index] is None and gates["p"][index] is None:
+            raise PCellError(f"EulerPair: column {index} has neither an n nor a p gate")
+    present = {row: [gate is not None for gate in gates[row]] for row in ROWS}
+    bounds = {"n": read_boundaries(n_nets, "n", present["n"]), "p": read_boundaries(p_nets, "p", present["p"])}
+    common = [gates["n"][index] is not None and gates["n"][index] == gates["p"][index] for index in range(columns)]
+    split_columns = [present["n"][index] and present["p"][index] and not common[index] for index in range(columns)]
+
+    # Widths, the split bands for split columns when stacked
+    limit = {"n": template.n_width_max, "p": template.p_width_max}
+    narrow = {"n": template.split_n_width_max or limit["n"], "p": template.split_p_width_max or limit["p"]}
+    widths = {}
+    for row, text in (("n", n_widths), ("p", p_widths)):
+        values = per_column(text, columns, f"{row} widths", None)
+        for index, value in enumerate(values):
+            if not present[row][index]:
+                continue
+            if value is None:
+                value = narrow[row] if split_columns[index] and split == "stacked" else limit[row]
+            if value < contacted_activ(rules) - EPSILON:
+                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is narrower than a "
+                                 f"contacted Activ ({contacted_activ(rules):.2f} um)")
+            if value > limit[row] + EPSILON:
+                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is wider than the "
+                                 f"template's {row} band ({limit[row]} um)")
+            if not on_grid(value):
+                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is off the 5 nm grid")
+            widths[row, index] = round(value, 3)
+    length = length or rules["Gat.a"]
+    if length < rules["Gat.a"] - EPSILON or not on_grid(length):
+        raise PCellError(f"EulerPair: gate length {length} um is under Gat.a or off the 5 nm grid")
+    extra = per_column(spaces, columns + 1, "spaces", 0.0)
+    shift = per_column(shifts, columns + 1, "shifts", 0.0)
+    if any(value < -EPSILON for value in extra):
+        raise PCellError("EulerPair: spaces must not be negative")
+
+    # Slots with their diffusion nets
+    slots = {}
+    for row in ROWS:
+        for index in range(columns):
+            if present[row][index]:
+                slots[row, index] = PairSlot(row, index, gates[row][index], widths[row, index],
+                                             bounds[row][index][1], bounds[row][index + 1][0])
+
+    # Nets left bare: met once, between two devices, and nowhere else
+    counts = {}
+    for row in ROWS:
+        for left, right, _ in bounds[row]:
+            for net in {left, right} - {None}:
+                counts[net] = counts.get(net, 0) + 1
+        for gate in gates[row]:
+            if gate:
+                counts[gate] = counts.get(gate, 0) + 1
+    rail_words = [word for word in tokens(rails) if word != "-"]
+    if rail_words and len(rail_words) != 2:
+        raise PCellError(f"EulerPair: rails {rails!r} must name the n rail net and the p rail net, or be '-'")
+    rail_nets = dict(zip(ROWS, rail_words))
+    if bare == "auto":
+        bare_nets = {left for row in ROWS for left, right, broken in bounds[row]
+                     if left and right and not broken and counts[left] == 1 and left != rail_nets.get(row)}
+    else:
+        bare_nets = set(tokens(bare)) - {"-"}
+
+    # Widths of the boundaries along x
+    end = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    contacted = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    needs = []
+    for index in range(columns + 1):
+        need = 0.0
+        for row in ROWS:
+            left, right, broken = bounds[row][index]
+            if broken:
+                need = max(need, 2 * end + rules["Act.b"])
+            elif left and right:
+                need = max(need, rules["Gat.b"] if left in bare_nets else contacted + unequal(slots, row, index, rules))
+            elif left or right:
+                if (left or right) in bare_nets:
+                    raise PCellError(f"EulerPair: {row} diffusion {index} ({left or right}) is an end, "
+                                     "which must be contacted")
+                need = max(need, end)
+        needs.append(round(need + extra[index], 3))
+    gate_spans, x = [], 0.0
+    for index in range(columns):
+        x += needs[index]
+        gate_spans.append((round(x, 3), round(x + length, 3)))
+        x += length
+    total = round(x + needs[columns], 3)
+
+    # Diffusions, Activ and Cont
+    diffusions, activ = [], []
+    for row in ROWS:
+        for index in range(columns):
+            if present[row][index]:
+                g0, g1 = gate_spans[index]
+                activ.append(band_box(row, g0, g1, widths[row, index], template))
+        for index, (left, right, broken) in enumerate(bounds[row]):
+            start = gate_spans[index - 1][1] if index > 0 else 0.0
+            stop = gate_spans[index][0] if index < columns else total
+            if left and right and not broken:
+                diffusions.append(shared_diffusion(row, index, left, start, stop, shift[index], slots,
+                                                   bare_nets, activ, template, rules))
+                continue
+            if left:
+                diffusions.append(end_diffusion(row, index, left, start, +1, shift[index], slots[row, index - 1],
+                                                activ, template, rules))
+            if right:
+                diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index], slots[row, index],
+                                                activ, template, rules))
+    for diffusion in diffusions:
+        if diffusion.contact:
+            width = max(slot.width for slot in neighbours(slots, diffusion.row, diffusion.boundary))
+            diffusion.rows = cont_rows(diffusion.row, width, pads, rows, template, rules)
+
+    # Gates and their contacts
+    words = tokens(contacts)
+    if words and len(words) != columns:
+        raise PCellError(f"EulerPair: contacts give {len(words)} entries for {columns} columns")
+    poly, found = [], []
+    for index in range(columns):
+        rows_present = [row for row in ROWS if present[row][index]]
+        word = words[index] if words else ""
+        specs = read_contact(word, index, common[index], rows_present)
+        poly += column_poly(index, gate_spans[index], common[index], rows_present, specs, slots, activ,
+                            split, found, template, rules)
+    check_pair(diffusions, found, poly, activ, rules)
+    return Pair(columns, gate_spans, slots, diffusions, found, activ, poly, rail_nets, total)
+
+
+def band_box(row, x0, x1, width, template):
+    if row == "n":
+        return (round(x0, 3), template.nact_bottom, round(x1, 3), round(template.nact_bottom + width, 3))
+    return (round(x0, 3), round(template.pact_top - width, 3), round(x1, 3), template.pact_top)
+
+
+def neighbours(slots, row, boundary):
+    return [slots[row, index] for index in (boundary - 1, boundary) if (row, index) in slots]
+
+
+def unequal(slots, row, boundary, rules):
+    """Room that a Cont needs beside an Activ step between fingers of unequal width."""
+    left, right = slots[row, boundary - 1], slots[row, boundary]
+    if abs(left.width - right.width) < EPSILON:
+        return 0.0
+    return round(2 * max(0.0, rules["Gat.d"] + rules["Cnt.c"] - rules["Cnt.f"]), 3)
+
+
+def shared_diffusion(row, index, net, start, stop, shift, slots, bare_nets, activ, template, rules):
+    left, right = slots[row, index - 1], slots[row, index]
+    low, high = sorted((left, right), key=lambda slot: slot.width)
+    if abs(left.width - right.width) < EPSILON:
+        activ.append(band_box(row, start, stop, left.width, template))
+    else:
+        # The wider band keeps Gat.d from the narrower gate's end cap
+        activ.append(band_box(row, start, stop, low.width, template))
+        if high is right:
+            activ.append(band_box(row, start + rules["Gat.d"], stop, high.width, template))
+        else:
+            activ.append(band_box(row, start, stop - rules["Gat.d"], high.width, template))
+    if net in bare_nets:
+        return PairDiffusion(row, index, net, start, stop, False)
+    centre = round((start + stop) / 2 + shift, 3)
+    inset = rules["Cnt.f"] + unequal(slots, row, index, rules) / 2 + rules["Cnt.a"] / 2
+    if centre - inset < start - EPSILON or centre + inset > stop + EPSILON:
+        raise PCellError(f"EulerPair: the {row} Cont of {net} at boundary {index} is shifted too far "
+                         f"for a {stop - start:.3f} um diffusion")
+    return PairDiffusion(row, index, net, start, stop, True, centre)
+
+
+def end_diffusion(row, index, net, gate_edge, direction, shift, slot, activ, template, rules):
+    """The end of a device's diffusion, beside a break or at the end of its row."""
+    inner = gate_edge + direction * rules["Cnt.f"]
+    outer = inner + direction * rules["Cnt.a"]
+    if direction * shift < -EPSILON:
+        raise PCellError(f"EulerPair: the {row} Cont of {net} at boundary {index} can only move away from its gate")
+    inner, outer = inner + shift, outer + shift
+    edge = outer + direction * rules["Cnt.c"]
+    x0, x1 = sorted((gate_edge, edge))
+    activ.append(band_box(row, x0, x1, slot.width, template))
+    return PairDiffusion(row, index, net, round(x0, 3), round(x1, 3), True, round((inner + outer) / 2, 3),
+                         side="left" if direction > 0 else "right")
+
+
+def cont_rows(row, width, pads, limit, template, rules):
+    if row == "n":
+        y0, y1 = template.nact_bottom, template.nact_bottom + width
+    else:
+        y0, y1 = template.pact_top - width, template.pact_top
+    found = contact_rows(y0, y1, rules)
+    if limit and limit < len(found):
+        found = found[:limit] if row == "n" else found[-limit:]
+    if pads == "rail":
+        pitch = rules["Cnt.a"] + rules["Cnt.b"]
+        if row == "n":
+            first = y0 + rules["Cnt.c"]
+            found = [round(first + step * pitch, 3) for step in range(len(found))]
+        else:
+            last = y1 - rules["Cnt.c"] - rules["Cnt.a"]
+            found = [round(last - step * pitch, 3) for step in reversed(range(len(found)))]
+    return found
+
+
+def column_poly(index, span, common, rows_present, specs, slots, activ, split, found, template, rules):
+    """Gate poly of one column with its contact pads, as (column, row, box) pieces."""
+    g0, g1 = span
+    middle = (g0 + g1) / 2
+    half = gate_pad(rules) / 2
+    cap = rules["Gat.c"]
+    bottom = template.nact_bottom - cap
+    top = template.pact_top + cap
+    pieces = []
+    if common:
+        net = slots["n", index].gate
+        pieces.append((index, "np", (g0, bottom, g1, top)))
+        for row, (y, dx) in specs.items():
+            y = template.gate_contact_y if y is None else y
+            x = round(middle + (dx or 0.0), 3)
+            pieces.append((index, "np", (x - half, y - half, x + half, y + half)))
+            pieces.append((index, "np", (min(g0, x - half), y - half, max(g1, x + half), y + half)))
+            found.append(PairContact(index, "np", net, x, round(y, 3)))
+        return pieces
+
+    side = rules["Gat.a"]
+    for row in rows_present:
+        slot = slots[row, index]
+        edge = template.nact_bottom + slot.width if row == "n" else template.pact_top - slot.width
+        sign = 1 if row == "n" else -1
+        reach = edge + sign * cap
+        if row in specs:
+            y, dx = specs[row]
+            if dx is None:
+                dx = 0.0 if split == "stacked" or len(rows_present) == 1 else -sign * side_offset(rules)
+            x = round(middle + dx, 3)
+            if y is None:
+                y = clear_of_activ(row, x, activ, template, rules)
+            y = round(y, 3)
+            # Bar from the stub to the pad on the pad's own side, so that a
+            # side-by-side pad of the other gate keeps Gat.b from it
+            bar0, bar1 = (y - half, y - half + side) if row == "n" else (y + half - side, y + half)
+            reach = max(reach, bar1) if row == "n" else min(reach, bar0)
+            pieces.append((index, row, (x - half, y - half, x + half, y + half)))
+            pieces.append((index, row, (min(g0, x - half), bar0, max(g1, x + half), bar1)))
+            found.append(PairContact(index, row, slot.gate, x, y))
+        if row == "n":
+            pieces.append((index, row, (g0, bottom, g1, round(reach, 3))))
+        else:
+            pieces.append((index, row, (g0, round(reach, 3), g1, top)))
+    return pieces
+
+
+def side_offset(rules=RULES):
+    """Gate line to a side-by-side contact, clear of the other gate's stub."""
+    return round(gate_pad(rules) / 2 + rules["Gat.b"] + rules["Gat.a"] / 2, 3)
+
+
+def clear_of_activ(row, x, activ, template, rules):
+    """Lowest n (highest p) contact centre that keeps Cnt.e and Gat.d from the row's Activ."""
+    half = gate_pad(rules) / 2
+    away = max(rules["Gat.d"] + half, rules["Cnt.e"] + rules["Cnt.a"] / 2)
+    reach = half + rules["Gat.d"]
+    beside = [box for box in activ if box[0] < x + reach and box[2] > x - reach]
+    if row == "n":
+        tops = [box[3] for box in beside if box[3] < template.nwell_edge]
+        return snap_up((max(tops) if tops else template.nact_bottom) + away)
+    bottoms = [box[1] for box in beside if box[1] > template.nwell_edge]
+    return snap_down_grid((min(bottoms) if bottoms else template.pact_top) - away)
+
+
+def snap_down_grid(value, step=0.005):
+    return round(math.floor(value / step + 1e-9) * step, 3)
+
+
+def check_pair(diffusions, contacts, poly, activ, rules=RULES):
+    """Gate contacts against the Activ, the other poly and the Metal1 pads."""
+    half_cont = rules["Cnt.a"] / 2
+    half_pad = gate_pad(rules) / 2
+    for contact in contacts:
+        where = f"the {contact.row} gate contact of column {contact.column} ({contact.net})"
+        cont = (contact.x - half_cont, contact.y - half_cont, contact.x + half_cont, contact.y + half_cont)
+        pad = (contact.x - half_pad, contact.y - half_pad, contact.x + half_pad, contact.y + half_pad)
+        for box in activ:
+            if gap(cont, box) < rules["Cnt.e"] - EPSILON:
+                raise PCellError(f"EulerPair: {where} comes {gap(cont, box):.3f} um from the Activ, "
+                                 f"under Cnt.e ({rules['Cnt.e']} um)")
+            if gap(pad, box) < rules["Gat.d"] - EPSILON:
+                raise PCellError(f"EulerPair: the poly pad of {where} comes {gap(pad, box):.3f} um from the Activ, "
+                                 f"under Gat.d ({rules['Gat.d']} um)")
+        for column, row, box in poly:
+            if column == contact.column and (row == contact.row or "np" in (row, contact.row)):
+                continue
+            if gap(pad, box) < rules["Gat.b"] - EPSILON:
+                raise PCellError(f"EulerPair: the poly pad of {where} comes {gap(pad, box):.3f} um from the "
+                                 f"{row} gate of column {column}, under Gat.b ({rules['Gat.b']} um)")
+        metal = contact.metal(rules)
+        for diffusion in diffusions:
+            if diffusion.contact and gap(metal, diffusion.pad(rules)) < rules["M1.b"] - EPSILON:
+                raise PCellError(f"EulerPair: the Metal1 of {where} comes {gap(metal, diffusion.pad(rules)):.3f} um "
+                                 f"from the pad of {diffusion.net}, under M1.b ({rules['M1.b']} um)")
+        for other in contacts:
+            if other is contact or other.net == contact.net:
+                continue
+            if gap(metal, other.metal(rules)) < rules["M1.b"] - EPSILON:
+                raise PCellError(f"EulerPair: the Metal1 of {where} comes {gap(metal, other.metal(rules)):.3f} um "
+                                 f"from the gate contact of column {other.column}, under M1.b ({rules['M1.b']} um)")
+
+
+def pair_parameters(columns, breaks=()):
+    """EulerPair gates, nets and widths from placed columns.
+
+    Each column has n and p slots, None or an object with device (gate and
+    width), left and right, as tarn.euler places them. A boundary listed in
+    breaks is drawn as a diffusion break even where the nets agree.
+    """
+    columns = list(columns)
+    if not columns:
+        raise PCellError("EulerPair: no columns to place")
+    found = {}
+    for row in ROWS:
+        slots = [getattr(column, row) for column in columns]
+        gates = ["-" if slot is None else slot.device.gate for slot in slots]
+        widths = ["-" if slot is None else f"{slot.device.width:g}" for slot in slots]
+        nets = []
+        for index in range(len(slots) + 1):
+            left = slots[index - 1].right if index > 0 and slots[index - 1] else ""
+            right = slots[index].left if index < len(slots) and slots[index] else ""
+            if left and right and left == right and index not in breaks:
+                nets.append(left)
+            elif left and right:
+                nets.append(f"{left}|{right}")
+            elif index in (0, len(slots)):
+                nets.append(left or right or "-")
+            else:
+                nets.append(f"{left}|{right}" if left or right else "-")
+        found[f"{row}_gates"] = " ".join(gates)
+        found[f"{row}_nets"] = " ".join(nets)
+        found[f"{row}_widths"] = " ".join(widths)
+    return found
+
+
+def draw_euler_pair(drawing, pair, template=TEMPLATE, rules=RULES):
+    cont = rules["Cnt.a"]
+    half = cont / 2
+    for box in pair.activ:
+        drawing.box(layers.ACTIV, *box)
+    for _, _, box in pair.poly:
+        drawing.box(layers.GATPOLY, *box)
+
+    # Source and drain Cont with Metal1 pads, rail nets strapped to their rail
+    for diffusion in pair.diffusions:
+        if not diffusion.contact:
+            continue
+        for row in diffusion.rows:
+            drawing.box(layers.CONT, diffusion.contact_x - half, row, diffusion.contact_x + half, row + cont)
+        x0, y0, x1, y1 = diffusion.pad(rules)
+        if pair.rails.get(diffusion.row) == diffusion.net:
+            y0, y1 = (0.0, y1) if diffusion.row == "n" else (y0, template.height)
+        drawing.box(layers.METAL1, x0, y0, x1, y1)
+
+    # Gate Cont with Metal1
+    for contact in pair.contacts:
+        drawing.square(layers.CONT, contact.x, contact.y, cont)
+        drawing.box(layers.METAL1, *contact.metal(rules))
+
+
+# ------------------------------------------------------------------------------
 # PinStrap, RowFrame, TapCell and FillCell geometry
 # ------------------------------------------------------------------------------
 
@@ -399,6 +953,42 @@ class MosStack(db.PCellDeclarationHelper):
         draw_mos_stack(Drawing(self.layout, self.cell), self.stack())
 
 
+class EulerPair(db.PCellDeclarationHelper):
+    """Aligned n and p stacks from device chains in Euler order, with common and split gates."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("n_gates", self.TypeString, "n gate of each column (- for none)", default="A")
+        self.param("p_gates", self.TypeString, "p gate of each column (- for none)", default="A")
+        self.param("n_nets", self.TypeString, "n diffusion nets, A|B at a break", default="VSS Y")
+        self.param("p_nets", self.TypeString, "p diffusion nets, A|B at a break", default="VDD Y")
+        self.param("n_widths", self.TypeString, "n widths (um)", default="")
+        self.param("p_widths", self.TypeString, "p widths (um)", default="")
+        self.param("length", self.TypeDouble, "Gate length (um, 0 for Gat.a)", default=0.0)
+        self.param("spaces", self.TypeString, "Extra width at each diffusion (um)", default="")
+        self.param("shifts", self.TypeString, "Cont shift at each diffusion (um)", default="")
+        self.param("contacts", self.TypeString, "Gate contact of each column (y@dx, n/p when split)", default="")
+        self.param("split", self.TypeString, "Split contacts (stacked or side)", default="stacked")
+        self.param("pads", self.TypeString, "Cont rows (centre or rail)", default="centre")
+        self.param("rows", self.TypeInt, "Most Cont rows (0 for all that fit)", default=0)
+        self.param("bare", self.TypeString, "Nets without Cont (auto, - or names)", default="auto")
+        self.param("rails", self.TypeString, "n and p nets strapped to the rails", default="VSS VDD")
+
+    def display_text_impl(self):
+        return f"EulerPair({self.n_gates} / {self.p_gates})"
+
+    def pair(self):
+        return euler_pair(self.n_gates, self.p_gates, self.n_nets, self.p_nets, self.n_widths, self.p_widths,
+                          self.length, self.spaces, self.shifts, self.contacts, self.split, self.pads,
+                          self.rows, self.bare, self.rails)
+
+    def coerce_parameters_impl(self):
+        self.pair()
+
+    def produce_impl(self):
+        draw_euler_pair(Drawing(self.layout, self.cell), self.pair())
+
+
 class PinStrap(db.PCellDeclarationHelper):
     """Metal2 pin bar on a site column with its Via1 landing, pin shape and label."""
 
@@ -468,5 +1058,5 @@ class FillCell(db.PCellDeclarationHelper):
         draw_fill_cell(Drawing(self.layout, self.cell), self.sites)
 
 
-PCELLS = {"MosStack": MosStack, "PinStrap": PinStrap, "RowFrame": RowFrame,
+PCELLS = {"MosStack": MosStack, "EulerPair": EulerPair, "PinStrap": PinStrap, "RowFrame": RowFrame,
           "TapCell": TapCell, "FillCell": FillCell}

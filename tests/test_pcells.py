@@ -14,7 +14,8 @@ from tarn.build import build_cell
 from tarn.cells import MODULES
 from tarn.drawing import new_layout
 from tarn.library import NAME, Assembly, library
-from tarn.pcells import PCELLS, PCellError, contact_count, mos_stack, pin_strap
+from tarn.pcells import (PCELLS, PCellError, contact_count, euler_pair, mos_stack, pair_parameters,
+                         pin_strap, side_offset)
 from tarn.template import TEMPLATE
 
 
@@ -109,7 +110,8 @@ def test_library_holds_every_pcell():
     for name in PCELLS:
         assert lib.layout().pcell_id(name) is not None
     for name, parameters in [("RowFrame", {"sites": 2}), ("FillCell", {"sites": 1}), ("TapCell", {"sites": 2}),
-                             ("PinStrap", {"net": "A", "column": 1}), ("MosStack", {})]:
+                             ("PinStrap", {"net": "A", "column": 1}), ("MosStack", {}),
+                             ("EulerPair", {})]:
         layout, cell = produce(name, parameters)
         assert not cell.bbox().empty(), name
 
@@ -176,3 +178,169 @@ def test_klayout_application_loads_the_library():
                           cwd=root, env=environment, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     assert f"pcells: {' '.join(sorted(PCELLS))}" in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# EulerPair
+# ------------------------------------------------------------------------------
+
+def polygons(layout, cell, pair):
+    return list(db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged().each())
+
+
+NAND2 = {"n_gates": "A B", "p_gates": "A B", "n_nets": "Y X VSS", "p_nets": "VDD Y VDD"}
+GATE = {"n_gates": "S", "p_gates": "S_B", "n_nets": "A Z", "p_nets": "A Z"}
+
+
+def test_common_gate_pair_is_a_nand2():
+    pair = euler_pair(**NAND2)
+    assert [contact.row for contact in pair.contacts] == ["np", "np"]
+    assert pair.contacts[0].y == pytest.approx(TEMPLATE.gate_contact_y)
+
+    # X lies between the two n devices only, so it has no Cont
+    assert [(item.row, item.net, item.contact) for item in pair.diffusions] == [
+        ("n", "Y", True), ("n", "X", False), ("n", "VSS", True),
+        ("p", "VDD", True), ("p", "Y", True), ("p", "VDD", True)]
+    # the p row's contacted Y sets the pitch, 2 Cnt.f + Cnt.a
+    assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.38)
+    alone = euler_pair(n_gates="A B", p_gates="- -", n_nets="Y X VSS", p_nets="- - -", contacts="- -")
+    assert alone.gates[1][0] - alone.gates[0][1] == pytest.approx(0.18)
+
+    layout, cell = produce("EulerPair", NAND2)
+    assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+    assert len(polygons(layout, cell, layers.ACTIV)) == 2
+    # 0.50 um n holds one Cont row, 0.74 um p two: 2 + 3 x 2 + 2 gate contacts
+    assert count(layout, cell, layers.CONT) == 2 + 6 + 2
+
+
+def test_split_gate_pair_is_a_transmission_gate():
+    pair = euler_pair(**GATE)
+    lower, upper = pair.contact(0, "n"), pair.contact(0, "p")
+    assert (lower.net, upper.net) == ("S", "S_B")
+
+    # Stacked contacts on the gate line, clear of the split Activ bands
+    assert lower.x == upper.x == pair.gate_x(0)
+    assert lower.y == pytest.approx(TEMPLATE.split_nact_top + 0.22)
+    assert upper.y == pytest.approx(TEMPLATE.split_pact_bottom - 0.22)
+    assert pair.slot("n", 0).width == TEMPLATE.split_n_width_max
+
+    layout, cell = produce("EulerPair", GATE)
+    assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+
+
+def test_split_gate_contacts_side_by_side():
+    pair = euler_pair(**GATE, split="side")
+    lower, upper = pair.contact(0, "n"), pair.contact(0, "p")
+    assert lower.x == pytest.approx(pair.gate_x(0) - side_offset())
+    assert upper.x == pytest.approx(pair.gate_x(0) + side_offset())
+    assert pair.slot("n", 0).width == TEMPLATE.n_width_max
+    layout, cell = produce("EulerPair", {**GATE, "split": "side"})
+    assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+
+
+def test_stacked_contacts_do_not_fit_full_width_devices():
+    with pytest.raises(PCellError, match=r"under Gat\.b"):
+        euler_pair(**GATE, n_widths="0.50", p_widths="0.74")
+
+
+def test_break_splits_the_activ():
+    parameters = {"n_gates": "A B", "p_gates": "A B", "n_nets": "Y VSS|Z W", "p_nets": "VDD Y|Z W"}
+    pair = euler_pair(**parameters)
+    left, right = pair.diffusion("n", 1, "VSS"), pair.diffusion("n", 1, "Z")
+    assert right.x0 - left.x1 == pytest.approx(0.21)
+    assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.85)
+    layout, cell = produce("EulerPair", parameters)
+    assert len(polygons(layout, cell, layers.ACTIV)) == 4
+
+
+def test_break_between_equal_nets_when_asked():
+    pair = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|M Z", p_nets="Y M|M Z")
+    assert [item.net for item in pair.diffusions if item.boundary == 1] == ["M", "M", "M", "M"]
+    left, right = pair.diffusion("n", 1, side="left"), pair.diffusion("n", 1, side="right")
+    assert left.x1 < right.x0
+    with pytest.raises(PCellError, match="2 diffusions at boundary 1 on net M"):
+        pair.diffusion("n", 1, "M")
+
+
+def test_unequal_widths_keep_the_step_off_the_narrow_gate():
+    pair = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y VSS Z", p_nets="Y VDD Z",
+                      n_widths="0.30 0.50", p_widths="0.70 0.40", contacts="1.26 1.26")
+    narrow_gate = pair.gates[0][1]
+    steps = [box for box in pair.activ if box[3] == pytest.approx(TEMPLATE.nact_bottom + 0.50)]
+    assert min(box[0] for box in steps) >= narrow_gate + 0.07 - 1e-9
+    assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.40)
+
+
+def test_rail_pads_sit_on_the_rail_side():
+    pair = euler_pair(**NAND2, pads="rail", rows=1)
+    assert pair.diffusion("n", 0).rows == [pytest.approx(TEMPLATE.nact_bottom + 0.05)]
+    assert pair.diffusion("p", 0).rows == [pytest.approx(TEMPLATE.pact_top - 0.05 - 0.16)]
+
+
+def test_single_device_column():
+    pair = euler_pair(n_gates="A B", p_gates="A -", n_nets="Y VSS Z", p_nets="VDD Y| -")
+    assert pair.slot("p", 1) is None
+    assert pair.contact(1, "n").net == "B"
+
+
+def test_parameters_from_placed_columns():
+    class Device:
+        def __init__(self, gate, width):
+            self.gate, self.width = gate, width
+
+    class Slot:
+        def __init__(self, gate, left, right, width=0.5):
+            self.device, self.left, self.right = Device(gate, width), left, right
+
+    class Column:
+        def __init__(self, n, p):
+            self.n, self.p = n, p
+
+    columns = [Column(Slot("A", "Y", "X"), Slot("A", "VDD", "Y", 0.74)),
+               Column(Slot("B", "X", "VSS"), Slot("B", "Y", "VDD", 0.74)),
+               Column(None, Slot("C", "Q", "VDD", 0.74))]
+    found = pair_parameters(columns)
+    assert found == {"n_gates": "A B -", "n_nets": "Y X VSS| -", "n_widths": "0.5 0.5 -",
+                     "p_gates": "A B C", "p_nets": "VDD Y VDD|Q VDD", "p_widths": "0.74 0.74 0.74"}
+    euler_pair(**found)
+    assert pair_parameters(columns, breaks={1})["n_nets"] == "Y X|X VSS| -"
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({"n_gates": "A B", "p_gates": "A"}, "2 n gates but 1 p gates"),
+    ({"n_gates": "", "p_gates": ""}, "name no column"),
+    ({"n_gates": "A -", "p_gates": "A -", "n_nets": "Y VSS -", "p_nets": "Y VDD -"}, "neither an n nor a p gate"),
+    ({"n_nets": "VSS"}, "1 diffusions for 1 columns, which need 2"),
+    ({"n_nets": "VSS|Y Y"}, "does not match its neighbours"),
+    ({"n_nets": "VSS Y|Z|W"}, "does not match|more than one break"),
+    ({"n_widths": "wide"}, "not a number"),
+    ({"n_widths": "0.5 0.5"}, "2 values for 1 columns"),
+    ({"n_widths": "0.20"}, "narrower than a contacted Activ"),
+    ({"p_widths": "0.80"}, "wider than the template's p band"),
+    ({"n_widths": "0.333"}, "off the 5 nm grid"),
+    ({"length": 0.1}, r"under Gat\.a"),
+    ({"split": "beside"}, "neither stacked nor side"),
+    ({"pads": "top"}, "neither rail nor centre"),
+    ({"contacts": "1.14/1.14"}, "takes no '/'"),
+    ({"contacts": "high"}, "is not y, y@dx"),
+    ({"contacts": "1.14 1.14"}, "2 entries for 1 columns"),
+    ({"rails": "VSS"}, "must name the n rail net"),
+    ({"spaces": "-0.1 0"}, "must not be negative"),
+    ({"shifts": "0 -0.1"}, "can only move away from its gate"),
+    ({"bare": "VSS"}, "must be contacted"),
+])
+def test_garbled_pair_parameters_fail_clearly(parameters, message):
+    with pytest.raises(PCellError, match=message):
+        euler_pair(**parameters)
+
+
+def test_split_contact_token_needs_both_gates():
+    with pytest.raises(PCellError, match="needs 2 part"):
+        euler_pair(**GATE, contacts="0.93")
+
+
+def test_assembly_raises_euler_pair_errors():
+    layout = new_layout()
+    cells = Assembly(layout, layout.create_cell("probe"))
+    with pytest.raises(PCellError, match="does not match its neighbours"):
+        cells.place("EulerPair", {"n_nets": "VSS|Y Y"})

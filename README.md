@@ -73,8 +73,8 @@ then runs pytest, then `signoff run signoff/tarn.toml` whole, then prints
 ## 4. PCells in KLayout
 
 The PCells form one KLayout library, `TarnLattice`, with `MosStack`,
-`PinStrap`, `RowFrame`, `TapCell` and `FillCell`. In a script it is
-registered by importing the package.
+`EulerPair`, `PinStrap`, `RowFrame`, `TapCell` and `FillCell`. In a script it
+is registered by importing the package.
 
     import klayout.db as db
     from tarn.library import library
@@ -88,6 +88,19 @@ the library browser.
 
 The PCells read every number from `tarn/template.py` and the kit's layer
 names from `tarn/layers.py`, so a change of the template rebuilds every cell.
+
+`EulerPair` draws the N and P devices of a cell as two aligned rows of gate
+columns. It takes the gate net of every column in each row (`-` where a row
+has no device) and the net of every diffusion, one at each end and one
+between each two columns, written `A|B` where the row has a diffusion break.
+A column whose N and P gates differ is a split-gate column. Its poly is cut in
+the N to P gap and each gate gets its own contact, stacked on the gate line
+(`split = "stacked"`, in the narrower split-gate Activ bands) or side by side
+(`split = "side"`). A diffusion between two devices whose net appears nowhere
+else is left without Cont. The `contacts` parameter places each gate contact
+as `y@dx` (`n/p` for a split column, `-` for none), and `spaces` and `shifts`
+widen a diffusion or move its Cont column. `tarn.pcells.pair_parameters`
+writes the gates, nets and widths from the columns of an Euler placement.
 
 ## 5. Repository
 
