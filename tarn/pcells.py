@@ -427,8 +427,12 @@ def contact_spec(text, column):
 
 def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_widths="", p_widths="",
                length=0.0, spaces="", shifts="", contacts="", split="stacked", pads="centre", rows=0,
-               bare="auto", rails="VSS VDD", template=TEMPLATE, rules=RULES):
-    """Positions of an EulerPair, x from its left edge, y in the row template."""
+               bare="auto", rails="VSS VDD", template=TEMPLATE, rules=RULES, check=True):
+    """Positions of an EulerPair, x from its left edge, y in the row template.
+
+    A caller that is still spacing the columns may leave out the contact
+    checks (check=False) for a first look at the positions.
+    """
     if split not in SPLIT_MODES:
         raise PCellError(f"EulerPair: split {split!r} is neither stacked nor side")
     if pads not in PAD_MODES:
@@ -561,7 +565,8 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
         specs = read_contact(word, index, common[index], rows_present)
         poly += column_poly(index, gate_spans[index], common[index], rows_present, specs, slots, activ,
                             split, found, template, rules)
-    check_pair(diffusions, found, poly, activ, rules)
+    if check:
+        check_pair(diffusions, found, poly, activ, rules)
     return Pair(columns, gate_spans, slots, diffusions, found, activ, poly, rail_nets, total)
 
 
@@ -597,7 +602,7 @@ def shared_diffusion(row, index, net, start, stop, shift, slots, bare_nets, acti
             activ.append(band_box(row, start, stop - rules["Gat.d"], high.width, template))
     if net in bare_nets:
         return PairDiffusion(row, index, net, start, stop, False)
-    centre = round((start + stop) / 2 + shift, 3)
+    centre = round(round(((start + stop) / 2 + shift) / 0.005) * 0.005, 3)
     inset = rules["Cnt.f"] + unequal(slots, row, index, rules) / 2 + rules["Cnt.a"] / 2
     if centre - inset < start - EPSILON or centre + inset > stop + EPSILON:
         raise PCellError(f"EulerPair: the {row} Cont of {net} at boundary {index} is shifted too far "

@@ -344,3 +344,17 @@ def test_assembly_raises_euler_pair_errors():
     cells = Assembly(layout, layout.create_cell("probe"))
     with pytest.raises(PCellError, match="does not match its neighbours"):
         cells.place("EulerPair", {"n_nets": "VSS|Y Y"})
+
+
+def test_cont_of_a_widened_diffusion_stays_on_the_grid():
+    pair = euler_pair(**NAND2, spaces="0 0.005 0")
+    centre = pair.diffusion("p", 1).contact_x
+    assert round(centre / 0.005, 6) == round(centre / 0.005)
+    assert centre - 0.08 - pair.gates[0][1] >= 0.11 - 1e-9
+
+
+def test_unchecked_pair_gives_positions_that_the_check_refuses():
+    spread = {**GATE, "n_widths": "0.50", "p_widths": "0.74"}
+    assert euler_pair(**spread, check=False).contact(0, "n").net == "S"
+    with pytest.raises(PCellError, match=r"Gat\.b"):
+        euler_pair(**spread)
