@@ -1,0 +1,286 @@
+# ==============================================================================
+# tarn/cells/cfglat.py : tl_cfglat_1, configuration latch
+# ==============================================================================
+
+import math
+from collections import namedtuple
+from pathlib import Path
+
+from tarn import layers
+from tarn.drawing import Drawing
+from tarn.library import Assembly
+from tarn.pcells import RULES, PCellError, euler_pair, gate_pad, pair_parameters, pin_strap
+from tarn.template import TEMPLATE as T, snap_up
+
+NAME = "tl_cfglat_1"
+SITES = 12
+SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
+
+FUNCTION = {"Q": "IQ"}
+PINS = {"D": "input", "GATE": "input", "Q": "output"}
+LATCH = {"state": "IQ", "enable": "GATE", "data_in": "D"}
+
+# Pin columns
+PIN_Q = 0
+PIN_D = 4
+PIN_GATE = 6
+
+# Metal1 tracks in the N to P gap
+LOW    = 0.85     # GATE up to its pin, then GATE_B
+MIDDLE = 1.26     # STORE_B
+HIGH   = 1.67     # STORE, then GATE beyond its pin
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+Device = namedtuple("Device", "name kind drain gate source bulk width length")
+Slot = namedtuple("Slot", "device left right")
+Column = namedtuple("Column", "n p")
+
+# Column order by hand, in the form of tarn.euler's placement: each column's
+# N and P device with the terminal on its left.
+ORDER = (
+    ("XMN6", "drain",  "XMP6", "drain"),
+    ("XMN3", "source", "XMP3", "source"),
+    ("XMN2", "source", "XMP2", "source"),
+    ("XMN4", "drain",  "XMP4", "drain"),
+    ("XMN5", "drain",  "XMP5", "drain"),
+    ("XMN1", "source", "XMP1", "source"),
+)
+
+# The input gate and the feedback inverter both drive STORE. A break between
+# them gives the feedback inverter's output its own wire back to STORE, the
+# one Metal1 shape that the planted faults remove.
+FEEDBACK_BREAK = 3
+
+# Gate contacts, y@dx, N/P in a split column
+CONTACTS = (f"{MIDDLE}@0.14", f"{HIGH}@0.16", f"{LOW}/-", f"{LOW}/{HIGH}", f"{MIDDLE}", f"{HIGH}@-0.14")
+
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+def read_devices(path=SCHEMATIC, cell=NAME):
+    """Transistors of the schematic by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise PCellError(f"{NAME}: schematic {path} is missing")
+    devices, inside, found = {}, False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("X"):
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if len(words) < 6 or words[5] not in MODELS or "w" not in values or "l" not in values:
+                raise PCellError(f"{path}: cannot read the device line {line.strip()!r}")
+            devices[words[0]] = Device(words[0], MODELS[words[5]], words[1], words[2], words[3], words[4],
+                                       microns(values["w"], line), microns(values["l"], line))
+    if not found:
+        raise PCellError(f"{path} has no .subckt {cell}")
+    return devices
+
+
+def microns(text, line):
+    try:
+        return round(float(text.lower().removesuffix("u")), 3)
+    except ValueError:
+        raise PCellError(f"{NAME}: {text!r} is not a size in um in {line.strip()!r}") from None
+
+
+def oriented(devices, name, left):
+    if name not in devices:
+        raise PCellError(f"{NAME}: the schematic has no device {name}")
+    device = devices[name]
+    if left == "source":
+        return Slot(device, device.source, device.drain)
+    return Slot(device, device.drain, device.source)
+
+
+def placement(devices=None):
+    devices = devices or read_devices()
+    return tuple(Column(oriented(devices, n_name, n_left), oriented(devices, p_name, p_left))
+                 for n_name, n_left, p_name, p_left in ORDER)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def beside(rise, space):
+    """Horizontal room for a space between two boxes that are rise apart vertically."""
+    return math.sqrt(max(0.0, space * space - rise * rise))
+
+
+def pair_for(spaces, check=False):
+    parameters = pair_parameters(placement(), breaks={FEEDBACK_BREAK})
+    parameters.update(contacts=" ".join(CONTACTS), pads="rail", rows=1,
+                      spaces=" ".join(f"{value:.3f}" for value in spaces))
+    return parameters, euler_pair(**parameters, check=check)
+
+
+def spaced_pair():
+    """EulerPair parameters whose diffusions put the pins and the Metal2 columns on their sites."""
+    pad = gate_pad(RULES) / 2
+    half = RULES["Gat.a"] / 2
+    metal2 = RULES["Mn.a"] + RULES["Mn.b"]
+    spaces = [0.0] * (len(ORDER) + 1)
+
+    def widen(boundary, needed):
+        spaces[boundary] = snap_up(spaces[boundary] + max(0.0, needed - 1e-9))
+
+    # Q's Cont on the pin column fixes the origin
+    parameters, pair = pair_for(spaces)
+    origin = T.column_x(PIN_Q) - pair.diffusion("n", 0).contact_x
+
+    # Storage inverter's gate clear of the buffer's contact pad
+    widen(1, pair.contact(0).x + pad + RULES["Gat.b"] + half - pair.gate_x(1))
+
+    # D on its pin column
+    parameters, pair = pair_for(spaces)
+    widen(2, T.column_x(PIN_D) - origin - pair.diffusion("n", 2, side="right").contact_x)
+
+    # Feedback STORE column one Metal2 pitch past the GATE pin
+    parameters, pair = pair_for(spaces)
+    widen(3, T.column_x(PIN_GATE) + metal2 - origin - pair.diffusion("n", 3, side="right").contact_x)
+
+    # Feedback data gate's pad clear of the clock gate's stacked pads
+    parameters, pair = pair_for(spaces)
+    rise = MIDDLE - LOW - 2 * pad
+    widen(4, pair.gate_x(3) + 2 * pad + beside(rise, RULES["Gat.b"]) - pair.gate_x(4))
+
+    # GATE inverter's pad, moved off the GATE_B strap, clear of the data gate's pad
+    parameters, pair = pair_for(spaces)
+    rise = HIGH - MIDDLE - 2 * pad
+    shift = -float(CONTACTS[5].split("@")[1])
+    widen(5, pair.gate_x(4) + 2 * pad + beside(rise, RULES["Gat.b"]) + shift - pair.gate_x(5))
+    parameters, pair = pair_for(spaces, check=True)
+    return parameters, pair, round(origin, 3)
+
+
+def via_pad(draw, x, y, upright=False, alone=0, via=True):
+    """Via1 with its Metal1 pad, the endcaps along x unless upright.
+
+    A pad that is the whole Metal1 of its net there is widened to the Metal1
+    area rule, to the left (alone=-1), the right (+1) or both sides (2).
+    """
+    if via:
+        draw.square(layers.VIA1, x, y, RULES["V1.a"])
+    along = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    across = RULES["V1.a"] / 2 + RULES["V1.c"]
+    left = right = along
+    if alone:
+        extra = max(0.0, snap_up(RULES["M1.d"] / (2 * across)) - 2 * along)
+        left += extra if alone < 0 else extra / 2 if alone == 2 else 0.0
+        right += extra if alone == 1 else extra / 2 if alone == 2 else 0.0
+    if upright:
+        draw.box(layers.METAL1, x - across, y - along, x + across, y + along)
+    else:
+        draw.box(layers.METAL1, x - left, y - across, x + right, y + across)
+
+
+def metal2_column(draw, x, y0, y1):
+    half = RULES["Mn.a"] / 2
+    end = RULES["V1.a"] / 2 + RULES["Mn.c1"]
+    draw.box(layers.METAL2, x - half, y0 - end, x + half, y1 + end)
+
+
+def track(draw, y, x0, x1):
+    half = RULES["M1.a"] / 2
+    draw.box(layers.METAL1, x0, y - half, x1, y + half)
+
+
+def build(layout):
+    top = layout.create_cell(NAME)
+    cells = Assembly(layout, top)
+    draw = Drawing(layout, top)
+    cells.place("RowFrame", {"sites": SITES}, flatten=True)
+    parameters, pair, origin = spaced_pair()
+    cells.place("EulerPair", parameters, origin, 0, flatten=True)
+
+    def diffusion(boundary, side=None):
+        found = pair.diffusion("n", boundary, side=side)
+        return round(origin + found.contact_x, 3)
+
+    def contact(column, row=None):
+        found = pair.contact(column, row)
+        return round(origin + found.x, 3)
+
+    def gate(column):
+        return round(origin + pair.gate_x(column), 3)
+
+    cont = RULES["Cnt.a"]
+    endcap = RULES["M1.c1"]
+    half_gate = RULES["Gat.a"] / 2
+    n_via = T.nact_bottom + RULES["Cnt.c"] + cont / 2
+    p_via = T.pact_top - RULES["Cnt.c"] - cont / 2
+    n_pad = (T.nact_bottom, T.nact_bottom + RULES["Cnt.c"] + cont + endcap)
+    p_pad = (T.pact_top - RULES["Cnt.c"] - cont - endcap, T.pact_top)
+
+    q = diffusion(0)
+    store_b = diffusion(2, "left")
+    d = diffusion(2, "right")
+    store = diffusion(3, "left")
+    feedback = diffusion(3, "right")
+    gate_b = diffusion(6)
+    gate_pin = T.column_x(PIN_GATE)
+
+    # GATE's column also carries it from LOW to HIGH, past STORE's via
+    along = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    across = RULES["V1.a"] / 2 + RULES["V1.c"]
+    if gate_pin - along - (store + across) < RULES["M1.b"] - 1e-9:
+        raise PCellError(f"{NAME}: the GATE pin column is too close to STORE's Metal2 column")
+
+    # Pins, D and GATE long enough for their second via
+    end = RULES["V1.a"] / 2 + RULES["Mn.c1"]
+    cells.place("PinStrap", {"net": "Q", "column": PIN_Q, "landing_y": LOW}, flatten=True)
+    for net, column, landing, far in (("D", PIN_D, n_via, p_via), ("GATE", PIN_GATE, LOW, HIGH)):
+        length = snap_up(far + end - pin_strap(net, column, landing).y0, 0.01)
+        cells.place("PinStrap", {"net": net, "column": column, "landing_y": landing, "length": length},
+                    flatten=True)
+
+    # Q and GATE_B, N to P on Metal1
+    for x in (q, gate_b):
+        draw.box(layers.METAL1, x - cont / 2, n_pad[0], x + cont / 2, p_pad[1])
+
+    # D, STORE_B and the feedback output, N to P on Metal2
+    via_pad(draw, d, n_via, alone=-1, via=False)
+    via_pad(draw, d, p_via, alone=-1)
+    for x in (store_b, feedback):
+        via_pad(draw, x, n_via, alone=2 if x == store_b else 0)
+        via_pad(draw, x, p_via, alone=2)
+        metal2_column(draw, x, n_via, p_via)
+    via_pad(draw, store_b, MIDDLE)
+    via_pad(draw, gate_pin, HIGH)
+
+    # STORE, N to HIGH on Metal2 and HIGH to P on Metal1
+    via_pad(draw, store, n_via)
+    via_pad(draw, store, HIGH, upright=True)
+    metal2_column(draw, store, n_via, HIGH)
+    draw.box(layers.METAL1, store - cont / 2, HIGH, store + cont / 2, p_pad[1])
+
+    # Feedback wire, the feedback inverter's output back to STORE
+    draw.box(layers.METAL1, store - along, n_via - across, feedback + along, n_via + across)
+
+    # Tracks
+    reach = cont / 2 + endcap
+    track(draw, MIDDLE, contact(0) - reach, contact(4) + reach)
+    track(draw, HIGH, contact(1) - reach, store + across)
+    track(draw, LOW, contact(2, "n") - reach, gate_pin + along)
+    track(draw, HIGH, gate_pin - along, contact(5) + reach)
+    track(draw, LOW, contact(3, "n") - reach, gate_b + cont / 2)
+
+    # GATE_B in poly, from the input gate's P gate to the clock gate's N gate
+    low = LOW + gate_pad(RULES) / 2 + RULES["Gat.b"]
+    high = low + RULES["Gat.a"]
+    draw.box(layers.GATPOLY, gate(2) - half_gate, low, gate(2) + half_gate,
+             T.pact_top - pair.slot("p", 2).width - RULES["Gat.c"])
+    draw.box(layers.GATPOLY, gate(2) - half_gate, low, gate(3) + half_gate, high)
+    draw.box(layers.GATPOLY, gate(3) - half_gate, LOW, gate(3) + half_gate, high)
+    return cells.finish()
