@@ -159,9 +159,10 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        worse of the two.
      - Retention bench with the locked row ``cfglat_retention``, its time
        printed in CI. The feedback-cut fault caught by that row.
-     - Open, built by the issue "Configuration latch and MUX4: Euler
-       placement, retention bench and planted faults". Bench time not
-       measured yet.
+     - Partly covered. ``benches/cfglat_retention.sp`` runs in CI with the
+       row at tt and ss. The feedback-cut fault fails the row at ss, but
+       ngspice stops its tt run, so signoff does not count the catch
+       (pending row ``tarn:faults:latch-feedback-both``).
 
 3. Switch-box cases
 ===================
@@ -233,7 +234,9 @@ written with the run that made it.
      - not measured yet
    * - Retention bench with its fault (R8)
      - about 5 minutes on two cores
-     - not measured yet
+     - 94 s of wall time for both corners side by side in ``signoff sim
+       signoff/tarn.toml retention`` (about 87 core-seconds a corner), and
+       88 s for both faults in ``signoff run signoff/tarn.toml``
    * - Power-up supply current of one long line (R5)
      - at most 5 uA at tt and ss
      - not measured yet

@@ -23,14 +23,24 @@ cell for comparison.
 |---|---|---|---|---|---|---|
 | `tl_inv_1` | Y = !A | N 0.50/0.13, P 0.74/0.13 | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
 | `tl_tap_1` | NWell and substrate ties | none | 2 | 2.4192 | none | |
+| `tl_cfglat_1` | latch, Q follows D while GATE is high | N and P 0.30/0.13, Q buffer N 0.50/0.13 and P 0.70/0.13 | 12 | 14.5152 | `sg13g2_dlhq_1` | 30.8448 |
 
 Areas are those of the cell boundary, as in the kit's LEF. The specification
 row `inv_1_area` is judged by `signoff` on the bounding box of every drawn
 shape, which includes the halves of the rails beyond the boundary, and gives
-4.0608 um2 for `tl_inv_1` in `signoff run signoff/tarn.toml`.
+4.0608 um2 for `tl_inv_1` and 16.2432 um2 for `tl_cfglat_1` in
+`signoff run signoff/tarn.toml`.
 
-The rest of the plan (latch, MUX4, flip-flop, MUX2, tri-state buffer, buffer,
-tie cells, filler and the switch-box tile) is not built yet and stands in
+`tl_cfglat_1` is a static latch: a transmission gate writes the storage node
+while GATE is high, and a clocked inverter closes the loop while GATE is low.
+Q is buffered, so its load never reaches the stored bit. The bench
+`benches/cfglat_retention.sp` writes a 1 and a 0 and holds each for 1 ms
+while D toggles at 1 MHz. Its figure `droop_pct`, the larger excursion of Q
+from its rail in percent of VDD, came to 0.072 at tt and 0.110 at ss in
+`signoff sim signoff/tarn.toml retention` (limit 10).
+
+The rest of the plan (MUX4, flip-flop, MUX2, tri-state buffer, buffer, tie
+cells, filler and the switch-box tile) is not built yet and stands in
 `signoff/pending`.
 
 ## 2. Tools
