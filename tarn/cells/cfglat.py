@@ -3,11 +3,11 @@
 # ==============================================================================
 
 import math
-from collections import namedtuple
 from pathlib import Path
 
 from tarn import layers
 from tarn.drawing import Drawing
+from tarn.euler import Column, Slot, read_network
 from tarn.library import Assembly
 from tarn.pcells import RULES, PCellError, euler_pair, gate_pad, pair_parameters, pin_strap
 from tarn.template import TEMPLATE as T, snap_up
@@ -34,12 +34,13 @@ HIGH   = 1.67     # STORE, then GATE beyond its pin
 # Placement
 # ------------------------------------------------------------------------------
 
-Device = namedtuple("Device", "name kind drain gate source bulk width length")
-Slot = namedtuple("Slot", "device left right")
-Column = namedtuple("Column", "n p")
-
-# Column order by hand, in the form of tarn.euler's placement: each column's
-# N and P device with the terminal on its left.
+# Column order by hand, in tarn.euler's placement form: each column's N and P
+# device with the terminal on its left. place() finds an order with the same
+# two breaks and no split column, but its N and P breaks fall at different
+# columns, so D and Q each cross between the rows. Five nets (GATE, STORE_B,
+# STORE, D and Q) would then run over its third diffusion, where the gap holds
+# three Metal1 tracks. This order keeps the split columns of the input gate and
+# the feedback clock side by side and fits the three tracks.
 ORDER = (
     ("XMN6", "drain",  "XMP6", "drain"),
     ("XMN3", "source", "XMP3", "source"),
@@ -58,42 +59,6 @@ FEEDBACK_BREAK = 3
 CONTACTS = (f"{MIDDLE}@0.14", f"{HIGH}@0.16", f"{LOW}/-", f"{LOW}/{HIGH}", f"{MIDDLE}", f"{HIGH}@-0.14")
 
 
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-
-
-def read_devices(path=SCHEMATIC, cell=NAME):
-    """Transistors of the schematic by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PCellError(f"{NAME}: schematic {path} is missing")
-    devices, inside, found = {}, False, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith("X"):
-            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if len(words) < 6 or words[5] not in MODELS or "w" not in values or "l" not in values:
-                raise PCellError(f"{path}: cannot read the device line {line.strip()!r}")
-            devices[words[0]] = Device(words[0], MODELS[words[5]], words[1], words[2], words[3], words[4],
-                                       microns(values["w"], line), microns(values["l"], line))
-    if not found:
-        raise PCellError(f"{path} has no .subckt {cell}")
-    return devices
-
-
-def microns(text, line):
-    try:
-        return round(float(text.lower().removesuffix("u")), 3)
-    except ValueError:
-        raise PCellError(f"{NAME}: {text!r} is not a size in um in {line.strip()!r}") from None
-
-
 def oriented(devices, name, left):
     if name not in devices:
         raise PCellError(f"{NAME}: the schematic has no device {name}")
@@ -104,7 +69,8 @@ def oriented(devices, name, left):
 
 
 def placement(devices=None):
-    devices = devices or read_devices()
+    if devices is None:
+        devices = {device.name: device for device in read_network(SCHEMATIC, NAME)}
     return tuple(Column(oriented(devices, n_name, n_left), oriented(devices, p_name, p_left))
                  for n_name, n_left, p_name, p_left in ORDER)
 
