@@ -15,6 +15,10 @@ vd    d    0 pulse(0 {vdd} 0.1u 50p 50p 0.5u 1u)
 vgate gate 0 pwl(0 0  0.2u 0  0.20005u {vdd}  0.4u {vdd}  0.40005u 0
 +                1000.7u 0  1000.70005u {vdd}  1000.9u {vdd}  1000.90005u 0)
 
+* With the feedback cut, the floating store node makes trapezoidal integration
+* stop on a time step too small, so Gear integration is used
+.options method=gear
+
 .tran 10n 2000.95u 0 10n
 
 * excursion from the rail over each hold

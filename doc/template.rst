@@ -93,8 +93,9 @@ Gat.d + (Cnt.a + 2 Cnt.d) + Gat.b + (Cnt.a + 2 Cnt.d) + Gat.d = 0.92 um. Gat.d
 case either moves.
 
 Placed side by side, the two contacts keep the 0.62 um gap of the common-gate
-column, and the gate pitch widens instead. Each contact's poly pad sits (Cnt.a
-+ 2 Cnt.d + Gat.b)/2 from the gate line, so that the two pads keep Gat.b.
+column, and the gate pitch widens instead. Each gate's stub runs up to its own
+pad, past the other gate's pad, so each poly pad sits (Cnt.a + 2 Cnt.d)/2 +
+Gat.b + Gat.a/2 from the gate line and keeps Gat.b from the other stub.
 Between two such columns the shared source or drain node crosses the gap on a
 Metal1 strap of M1.a, and the Metal1 pad over each gate Cont (Cnt.a + 2 M1.c1
 wide, as the PCells draw it) keeps M1.b from that strap. The terms of the
@@ -108,8 +109,8 @@ pitch are given in the next table.
      - Rules
      - Value (um)
    * - Gate line to contact centre
-     - (Cnt.a + 2 Cnt.d + Gat.b)/2
-     - 0.24
+     - (Cnt.a + 2 Cnt.d)/2 + Gat.b + Gat.a/2
+     - 0.395
    * - Half the gate Metal1 pad
      - Cnt.a/2 + M1.c1
      - 0.13
@@ -121,10 +122,10 @@ pitch are given in the next table.
      - 0.08
    * - Gate pitch
      - twice the sum of the above
-     - 1.26
+     - 1.57
    * - Poly pad to poly pad of the next column
-     - 2 x 0.24 + (Cnt.a + 2 Cnt.d) + Gat.b
-     - 0.96
+     - 2 x 0.395 + (Cnt.a + 2 Cnt.d) + Gat.b
+     - 1.27
    * - Contacted gate pitch, for comparison
      - Gat.a + 2 Cnt.f + Cnt.a
      - 0.51
@@ -133,10 +134,10 @@ The same figures as printed by the study command are shown below.
 
 ::
 
-    Contact offset  (Cnt.a + 2 Cnt.d + Gat.b) / 2 = (0.16 + 0.14 + 0.18) / 2 = 0.24 um
+    Contact offset  (Cnt.a + 2 Cnt.d) / 2 + Gat.b + Gat.a / 2 = 0.15 + 0.18 + 0.065 = 0.395 um
     Gate pitch      2 x (offset + Cnt.a/2 + M1.c1 + M1.b + M1.a/2)
-                    2 x (0.24 + 0.13 + 0.18 + 0.08) = 1.26 um
-    Pad to pad      2 x offset + (Cnt.a + 2 Cnt.d) + Gat.b = 0.96 um
+                    2 x (0.395 + 0.13 + 0.18 + 0.08) = 1.57 um
+    Pad to pad      2 x offset + (Cnt.a + 2 Cnt.d) + Gat.b = 1.27 um
     Contacted       Gat.a + 2 Cnt.f + Cnt.a = 0.13 + 0.11 + 0.11 + 0.16 = 0.51 um
 
 5. Study
@@ -439,47 +440,48 @@ contacts. The MUX4 and the latch need at least one free track for their
 internal nets, and Metal3 is not used inside cells.
 
 The height is confirmed by the MUX4 and the latch drawn at five tracks (split
-gates with side-by-side contacts at the 1.26 um pitch) and at six tracks
+gates with side-by-side contacts at the 1.57 um pitch) and at six tracks
 (stacked contacts). That is the work of the next issue, which fixes the height
 that gives the smaller MUX4 area with two hit-points on every signal pin.
 
 11. Rules
 =========
 
-The rule values read by the study command are listed below as it prints them.
+The rule values read by the study command are listed below as it prints them,
+each with the kit's file and key that it was read from.
 M1.e (0.22 um, section 5.16) is read only for a rail wider than 0.30 um and is
 therefore not in the list.
 
 ::
 
-    Rule        Value  Section  Description
-    Act.b       0.21   5.5      Activ space or notch
-    Cnt.a       0.16   5.14     Cont width
-    Cnt.b       0.18   5.14     Cont space
-    Cnt.c       0.07   5.14     Activ enclosure of Cont
-    Cnt.c       0.05   8.1.2    Activ enclosure of Cont inside DigiBnd
-    Cnt.d       0.07   5.14     GatPoly enclosure of Cont
-    Cnt.e       0.14   5.14     Cont on GatPoly space to Activ
-    Cnt.f       0.11   5.14     Cont on Activ space to GatPoly
-    Gat.a       0.13   5.8      GatPoly width
-    Gat.b       0.18   5.8      GatPoly space or notch
-    Gat.c       0.18   5.8      GatPoly extension over Activ (end cap)
-    Gat.d       0.07   5.8      GatPoly space to Activ
-    M1.a        0.16   5.16     Metal1 width
-    M1.b        0.18   5.16     Metal1 space or notch
-    M1.c1       0.05   5.16     Metal1 endcap enclosure of Cont
-    M1.e.width  0.30   5.16     Metal1 width above which M1.e applies
-    Mn.a        0.20   5.17     Metal(n) width
-    Mn.b        0.21   5.17     Metal(n) space or notch
-    Mn.d        0.144  5.17     Metal(n) area
-    NW.c        0.31   5.1      NWell enclosure of P+Activ
-    NW.d        0.31   5.1      NWell space to external N+Activ
-    V1.a        0.19   5.19     Via1 width
-    V1.c1       0.05   5.19     Metal1 endcap enclosure of Via1
-    Vn.a        0.19   5.20     Via(n) width
-    Vn.c1       0.05   5.20     Metal(n) endcap enclosure of Via(n)
-    pSD.i       0.30   5.10     pSD enclosure of PFET gate
-    pSD.j       0.30   5.10     pSD space to NFET gate
+    Rule        Value  Section  Kit file and key                        Description
+    Act.b       0.21   5.5      sg13g2_tech_default.json Act_b          Activ space or notch
+    Cnt.a       0.16   5.14     sg13g2_tech_default.json Cnt_a          Cont width
+    Cnt.b       0.18   5.14     sg13g2_tech_default.json Cnt_b          Cont space
+    Cnt.c       0.07   5.14     sg13g2_tech_default.json Cnt_c          Activ enclosure of Cont
+    Cnt.c       0.05   8.1.2    sg13g2_tech_default.json Cnt_c_digibnd  Activ enclosure of Cont inside DigiBnd
+    Cnt.d       0.07   5.14     sg13g2_tech_default.json Cnt_d          GatPoly enclosure of Cont
+    Cnt.e       0.14   5.14     sg13g2_tech_default.json Cnt_e          Cont on GatPoly space to Activ
+    Cnt.f       0.11   5.14     sg13g2_tech_default.json Cnt_f          Cont on Activ space to GatPoly
+    Gat.a       0.13   5.8      sg13g2_tech_default.json Gat_a          GatPoly width
+    Gat.b       0.18   5.8      sg13g2_tech_default.json Gat_b          GatPoly space or notch
+    Gat.c       0.18   5.8      sg13g2_tech_default.json Gat_c          GatPoly extension over Activ (end cap)
+    Gat.d       0.07   5.8      sg13g2_tech_default.json Gat_d          GatPoly space to Activ
+    M1.a        0.16   5.16     sg13g2_tech_default.json M1_a           Metal1 width
+    M1.b        0.18   5.16     sg13g2_tech_default.json M1_b           Metal1 space or notch
+    M1.c1       0.05   5.16     sg13g2_tech_default.json M1_c1          Metal1 endcap enclosure of Cont
+    M1.e.width  0.30   5.16     sg13g2_tech_default.json M1_e_w         Metal1 width above which M1.e applies
+    Mn.a        0.20   5.17     sg13g2_tech_default.json Mn_a           Metal(n) width
+    Mn.b        0.21   5.17     sg13g2_tech_default.json Mn_b           Metal(n) space or notch
+    Mn.d        0.144  5.17     sg13g2_tech_default.json Mn_d           Metal(n) area
+    NW.c        0.31   5.1      sg13g2_tech_default.json NW_c           NWell enclosure of P+Activ
+    NW.d        0.31   5.1      sg13g2_tech_default.json NW_d           NWell space to external N+Activ
+    V1.a        0.19   5.19     sg13g2_tech_default.json V1_a           Via1 width
+    V1.c1       0.05   5.19     sg13g2_tech_default.json V1_c1          Metal1 endcap enclosure of Via1
+    Vn.a        0.19   5.20     sg13g2_tech_default.json Vn_a           Via(n) width
+    Vn.c1       0.05   5.20     sg13g2_tech_default.json Vn_c1          Metal(n) endcap enclosure of Via(n)
+    pSD.i       0.30   5.10     sg13g2_tech_default.json pSD_i          pSD enclosure of PFET gate
+    pSD.j       0.30   5.10     sg13g2_tech_default.json pSD_j          pSD space to NFET gate
 
 12. References
 ==============

@@ -10,7 +10,7 @@ import klayout.db as db
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.rules import load_rules
-from tarn.template import GRID, TEMPLATE, contacted_activ, gate_pad, snap_up
+from tarn.template import GRID, TEMPLATE, contacted_activ, gate_pad, side_by_side_offset, snap_up
 
 RULES = load_rules()
 EPSILON = 1e-6
@@ -693,7 +693,7 @@ def column_poly(index, span, common, rows_present, specs, slots, activ, split, f
 
 def side_offset(rules=RULES):
     """Gate line to a side-by-side contact, clear of the other gate's stub."""
-    return round(gate_pad(rules) / 2 + rules["Gat.b"] + rules["Gat.a"] / 2, 3)
+    return round(side_by_side_offset(rules), 3)
 
 
 def clear_of_activ(row, x, activ, template, rules):

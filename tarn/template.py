@@ -180,10 +180,14 @@ def column_gap(rules, column):
 
 
 def side_by_side_offset(rules):
-    """Gate line to the centre of each of the two side-by-side gate contacts."""
-    return max((gate_pad(rules) + rules["Gat.b"]) / 2,
-               rules["Cnt.a"] / 2 + rules["M1.c1"] + rules["M1.b"] / 2,
-               (rules["Cnt.a"] + rules["Cnt.b"]) / 2)
+    """Gate line to the centre of each of the two side-by-side gate contacts.
+
+    Each gate's stub runs up to its own pad, beside the other gate's pad, so
+    a pad keeps Gat.b from the other stub, not only from the other pad.
+    """
+    return round(max(gate_pad(rules) / 2 + rules["Gat.b"] + rules["Gat.a"] / 2,
+                     rules["Cnt.a"] / 2 + rules["M1.c1"] + rules["M1.b"] / 2,
+                     (rules["Cnt.a"] + rules["Cnt.b"]) / 2), 4)
 
 
 def side_by_side_pitch(rules):
@@ -514,8 +518,8 @@ def pitch_lines(rules):
     offset = side_by_side_offset(rules)
     metal = [offset, rules["Cnt.a"] / 2 + rules["M1.c1"], rules["M1.b"], rules["M1.a"] / 2]
     lines = [
-        "Contact offset  (Cnt.a + 2 Cnt.d + Gat.b) / 2 = "
-        f"({um(rules['Cnt.a'])} + {um(2 * rules['Cnt.d'])} + {um(rules['Gat.b'])}) / 2 = {um(offset)} um",
+        "Contact offset  (Cnt.a + 2 Cnt.d) / 2 + Gat.b + Gat.a / 2 = "
+        f"{um(gate_pad(rules) / 2)} + {um(rules['Gat.b'])} + {um(rules['Gat.a'] / 2)} = {um(offset)} um",
         "Gate pitch      2 x (offset + Cnt.a/2 + M1.c1 + M1.b + M1.a/2)",
         f"                2 x ({plus(metal)}) = {um(side_by_side_pitch(rules))} um",
         "Pad to pad      2 x offset + (Cnt.a + 2 Cnt.d) + Gat.b = "

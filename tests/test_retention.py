@@ -16,7 +16,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "tl_cfglat_1.spice"
 VDD = 1.2
 
 # droop_pct at tt from `signoff sim signoff/tarn.toml retention --corner tt`
-SIGNOFF_TT = 0.072295
+SIGNOFF_TT = 0.067672
 
 # Ends of GATE's falling edges, and the stated settling time after each
 SETTLE = 0.2e-6

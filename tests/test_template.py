@@ -66,8 +66,8 @@ def test_side_by_side_keeps_the_common_gap():
 
 
 def test_side_by_side_pitch():
-    assert side_by_side_offset(DIGITAL) == pytest.approx(0.24)
-    assert side_by_side_pitch(DIGITAL) == pytest.approx(1.26)
+    assert side_by_side_offset(DIGITAL) == pytest.approx(0.395)
+    assert side_by_side_pitch(DIGITAL) == pytest.approx(1.57)
 
 
 def test_unknown_column_is_refused():
@@ -175,10 +175,14 @@ def test_stacked_gap_never_under_the_common_gap():
 
 
 @pytest.mark.parametrize("change, offset, pitch", [
-    ({}, 0.24, 1.26),
-    ({"M1_c1": 0.10}, 0.27, 2 * (0.27 + 0.18 + 0.18 + 0.08)),
-    ({"Cnt_b": 0.40}, 0.28, 2 * (0.28 + 0.13 + 0.18 + 0.08)),
-    ({"Gat_b": 0.60}, 0.45, 0.90 + 0.30 + 0.60),
+    ({}, 0.395, 1.57),
+    # the other gate's stub, Metal1 pads and Cont spacing in turn the largest
+    ({"Gat_a": 0.30}, 0.48, 2 * (0.48 + 0.13 + 0.18 + 0.08)),
+    ({"M1_c1": 0.24}, 0.41, 2 * (0.41 + 0.32 + 0.18 + 0.08)),
+    ({"M1_c1": 0.22}, 0.395, 2 * (0.395 + 0.30 + 0.18 + 0.08)),
+    ({"Cnt_b": 0.64}, 0.40, 2 * (0.40 + 0.13 + 0.18 + 0.08)),
+    ({"Cnt_b": 0.62}, 0.395, 1.57),
+    ({"Gat_b": 0.60}, 0.815, 2 * 0.815 + 0.30 + 0.60),
 ])
 def test_side_by_side_takes_the_largest_term(change, offset, pitch):
     rules = DIGITAL.replaced(**change)
