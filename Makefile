@@ -11,6 +11,7 @@ PYTHON  := $(VENV)/bin/python
 SETUP   := $(VENV)/installed
 endif
 CONFIG  := signoff/tarn.toml
+BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
 .PHONY: all setup gds lef access verilog extract library views test signoff pending check clean
@@ -34,14 +35,14 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 
 gds: $(SETUP)
-	$(PYTHON) -m tarn.build --out build/gds $(CELLS)
+	$(PYTHON) -m tarn.build --out $(BUILD)/gds $(CELLS)
 
 lef: gds
-	$(PYTHON) -m tarn.lef --gds build/gds --schematics cells --out build/lef $(CELLS)
+	$(PYTHON) -m tarn.lef --gds $(BUILD)/gds --schematics cells --out $(BUILD)/lef $(CELLS)
 
 # Hit-points of the signal pins, by OpenROAD pin access on the built LEF
 access: lef
-	$(PYTHON) -m tarn.access --lef build/lef --out build/access $(CELLS)
+	$(PYTHON) -m tarn.access --lef $(BUILD)/lef --out $(BUILD)/access $(CELLS)
 
 verilog: $(SETUP)
 	$(PYTHON) -m tarn.verilog --out build/verilog $(CELLS)

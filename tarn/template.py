@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 from dataclasses import dataclass, fields
 
@@ -447,7 +448,19 @@ def fix_template(rules=None, tracks=TRACKS, rail_width=RAIL_WIDTH):
     )
 
 
-TEMPLATE = fix_template()
+def study_tracks(environment=os.environ, tracks=TRACKS):
+    """Track count of this build: the library's, or another one for the height study."""
+    text = environment.get("TARN_TRACKS", "")
+    if not text:
+        return tracks
+    if not text.isdigit() or int(text) < 1:
+        raise RuleError(f"TARN_TRACKS is {text!r}, not a whole number of tracks")
+    return int(text)
+
+
+# The height study draws the MUX4 and the latch at other heights with
+# TARN_TRACKS set; the library is built at TRACKS
+TEMPLATE = fix_template(tracks=study_tracks())
 
 
 # ------------------------------------------------------------------------------

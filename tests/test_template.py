@@ -15,7 +15,7 @@ from tarn.template import (COMMON, KIT_ITF, KIT_LEF, RAIL_WIDTH, SIDE, STACKED, 
                            fix_template, free_tracks, pad_to_activ, rail_clearance, rail_estimate,
                            rail_space_name, rail_term, read_kit_metal1, read_kit_pitches, report,
                            side_by_side_offset, side_by_side_pitch, stacked_contact_gap, study,
-                           study_lines, study_row, worked_lines)
+                           study_lines, study_row, study_tracks, worked_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -460,3 +460,25 @@ def test_command_prints_the_study():
                           text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout == report()
+
+
+# ------------------------------------------------------------------------------
+# Track count of a study build
+# ------------------------------------------------------------------------------
+
+def test_study_tracks_default_to_the_library():
+    assert study_tracks({}) == TRACKS == TEMPLATE.tracks
+    assert study_tracks({"TARN_TRACKS": ""}) == TRACKS
+    assert study_tracks({"TARN_TRACKS": "5"}) == 5
+
+
+@pytest.mark.parametrize("text", ["five", "0", "-5", "5.5", " 5"])
+def test_study_tracks_refuse_a_garbled_count(text):
+    with pytest.raises(RuleError, match=re.escape(f"TARN_TRACKS is {text!r}, not a whole number of tracks")):
+        study_tracks({"TARN_TRACKS": text})
+
+
+def test_five_track_template():
+    five = fix_template(tracks=5)
+    assert five.height == pytest.approx(2.10)
+    assert five.free_tracks == five.split_free_tracks == 0

@@ -95,7 +95,6 @@ def spaced_pair():
     """EulerPair parameters whose diffusions put the pins and the Metal2 columns on their sites."""
     pad = gate_pad(RULES) / 2
     half = RULES["Gat.a"] / 2
-    metal2 = RULES["Mn.a"] + RULES["Mn.b"]
     spaces = [0.0] * (len(ORDER) + 1)
 
     def widen(boundary, needed):
@@ -112,9 +111,11 @@ def spaced_pair():
     parameters, pair = pair_for(spaces)
     widen(2, T.column_x(PIN_D) - origin - pair.diffusion("n", 2, side="right").contact_x)
 
-    # Feedback STORE column one Metal2 pitch past the GATE pin
+    # Feedback STORE column on the site column past the GATE pin. At Mn.a + Mn.b
+    # it left no room for the Metal2 of a Via2 on the pin, which is wider than
+    # the pin, and the pin had no hit-point.
     parameters, pair = pair_for(spaces)
-    widen(3, T.column_x(PIN_GATE) + metal2 - origin - pair.diffusion("n", 3, side="right").contact_x)
+    widen(3, T.column_x(PIN_GATE + 1) - origin - pair.diffusion("n", 3, side="right").contact_x)
 
     # Feedback data gate's pad clear of the clock gate's stacked pads
     parameters, pair = pair_for(spaces)
