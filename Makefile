@@ -14,7 +14,7 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract library views test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract library views study test signoff pending check clean
 
 all: library
 
@@ -56,6 +56,26 @@ library: gds lef verilog extract
 views: lef verilog
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+
+# ------------------------------------------------------------------------------
+# Height study
+# ------------------------------------------------------------------------------
+
+STUDY       := build/study
+STUDY_CELLS := tl_tap_1 tl_cfglat_1 tl_mux4_1
+
+# The MUX4 and the latch at five and six tracks, each height checked alone;
+# tarn.height reads what the runs left and fails if nothing is clean
+study: $(SETUP)
+	@for tracks in 5 6; do \
+	    out=$(STUDY)/$$tracks; rm -rf $$out; \
+	    TARN_TRACKS=$$tracks $(MAKE) --no-print-directory gds lef BUILD=$$out CELLS="$(STUDY_CELLS)"; \
+	    TARN_TRACKS=$$tracks $(PYTHON) -m tarn.access --lef $$out/lef --out $$out/access \
+	        $(STUDY_CELLS) > $$out/access.txt; \
+	    $(SIGNOFF) run signoff/height.toml -D tracks=$$tracks --only drc,abutment,lvs,lef \
+	        --out $$out/signoff > $$out/signoff.txt; \
+	done; \
+	$(PYTHON) -m tarn.height $(STUDY)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
