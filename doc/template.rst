@@ -427,6 +427,13 @@ neighbour. The numbers are given in the next table.
      - x 0.185 to 0.775, y 0.33 to 0.80
      - pSD.c1, NW.f
 
+At five tracks the pSD edge is at 0.97 um, and an island from 0.30 um to
+0.66 um would hold 0.234 um2, under pSD.k (0.25 um2). The island is then
+carried down towards the VSS edge until it holds pSD.k, to 0.275 um at five
+tracks. It may reach pSD.b / 2 (0.155 um) from the edge, where it still keeps
+pSD.b from the island of a tap in the flipped row, and a tap that needs more
+than that is refused. The tap stays two sites wide at both heights.
+
 The tap is also the end cap of every row, because its NWell spans its whole
 width and encloses the P Activ of its neighbour by more than NW.c.
 

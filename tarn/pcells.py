@@ -867,6 +867,25 @@ def draw_row_frame(drawing, sites, psd_band=True, template=TEMPLATE):
     return width
 
 
+def tap_island_bottom(width, top, template=TEMPLATE, rules=RULES):
+    """Lower edge of the substrate tie's pSD island.
+
+    The island starts pSD.c1 below the tie's Activ. In a low row that leaves
+    it under pSD.k, so it is carried down towards the VSS edge, where it must
+    keep pSD.b / 2 for the island of a tap in the flipped row.
+    """
+    bottom = round(template.nact_bottom - rules["pSD.c1"], 3)
+    if (top - bottom) * width >= rules["pSD.k"] - EPSILON:
+        return bottom
+    bottom = snap_down_grid(top - rules["pSD.k"] / width)
+    lowest = snap_up(rules["pSD.b"] / 2)
+    if bottom < lowest - EPSILON:
+        raise PCellError(f"TapCell: a pSD island {width:.3f} um wide needs to reach {bottom:.3f} um "
+                         f"for pSD.k ({rules['pSD.k']} um2), past {lowest:.3f} um (pSD.b / 2 from the "
+                         "VSS edge). The tap needs more sites")
+    return bottom
+
+
 def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     """Ties NWell to VDD and the substrate to VSS.
 
@@ -887,8 +906,8 @@ def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     drawing.box(layers.PSD, 0, template.psd_bottom, strip, template.psd_top)
     drawing.box(layers.PSD, width - strip, template.psd_bottom, width, template.psd_top)
     inset = snap_up(max(rules["pSD.b"] / 2, rules["pSD.d"] - template.activ_inset))
-    island_bottom = round(template.nact_bottom - rules["pSD.c1"], 3)
     island_top = round(template.psd_bottom - rules["pSD.b"], 3)
+    island_bottom = tap_island_bottom(width - 2 * inset, island_top, template, rules)
     drawing.box(layers.PSD, inset, island_bottom, width - inset, island_top)
 
     # NWell tie in the notch

@@ -14,9 +14,9 @@ from tarn.build import build_cell
 from tarn.cells import MODULES
 from tarn.drawing import new_layout
 from tarn.library import NAME, Assembly, library
-from tarn.pcells import (PCELLS, PCellError, contact_count, euler_pair, mos_stack, pair_parameters,
-                         pin_strap, side_offset)
-from tarn.template import TEMPLATE
+from tarn.pcells import (PCELLS, RULES, PCellError, contact_count, euler_pair, mos_stack, pair_parameters,
+                         pin_strap, side_offset, tap_island_bottom)
+from tarn.template import TEMPLATE, fix_template
 
 
 def produce(name, parameters):
@@ -269,6 +269,30 @@ def test_unequal_widths_keep_the_step_off_the_narrow_gate():
     steps = [box for box in pair.activ if box[3] == pytest.approx(TEMPLATE.nact_bottom + 0.50)]
     assert min(box[0] for box in steps) >= narrow_gate + 0.07 - 1e-9
     assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.40)
+
+
+def test_tap_island_keeps_its_place_where_it_holds_psd_k():
+    top = round(TEMPLATE.psd_bottom - RULES["pSD.b"], 3)
+    assert tap_island_bottom(0.65, top) == pytest.approx(TEMPLATE.nact_bottom - RULES["pSD.c1"])
+
+
+def test_tap_island_of_five_tracks_reaches_psd_k():
+    five = fix_template(tracks=5)
+    top = round(five.psd_bottom - RULES["pSD.b"], 3)
+    bottom = tap_island_bottom(0.65, top, five)
+    assert bottom < five.nact_bottom - RULES["pSD.c1"]
+    assert (top - bottom) * 0.65 >= RULES["pSD.k"]
+    assert (top - bottom - 0.005) * 0.65 < RULES["pSD.k"]
+
+
+def test_tap_island_stops_at_half_psd_b_from_the_edge():
+    five = fix_template(tracks=5)
+    top = round(five.psd_bottom - RULES["pSD.b"], 3)
+    lowest = RULES["pSD.b"] / 2
+    fits = RULES["pSD.k"] / (top - lowest)
+    assert tap_island_bottom(round(fits + 0.005, 3), top, five) >= lowest
+    with pytest.raises(PCellError, match="The tap needs more sites"):
+        tap_island_bottom(round(fits - 0.005, 3), top, five)
 
 
 def test_rail_pads_sit_on_the_rail_side():
