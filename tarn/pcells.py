@@ -460,9 +460,9 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
                 continue
             if value is None:
                 value = narrow[row] if split_columns[index] and split == "stacked" else limit[row]
-            if value < contacted_activ(rules) - EPSILON:
-                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is narrower than a "
-                                 f"contacted Activ ({contacted_activ(rules):.2f} um)")
+            if value < rules["Act.a"] - EPSILON:
+                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is under Act.a "
+                                 f"({rules['Act.a']} um)")
             if value > limit[row] + EPSILON:
                 raise PCellError(f"EulerPair: {row} width {value} um of column {index} is wider than the "
                                  f"template's {row} band ({limit[row]} um)")
@@ -549,9 +549,17 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
             if right:
                 diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index], slots[row, index],
                                                 activ, template, rules))
+    # A device narrower than a contacted Activ takes its Cont in a wider neighbour's band
     for diffusion in diffusions:
         if diffusion.contact:
             width = max(slot.width for slot in neighbours(slots, diffusion.row, diffusion.boundary))
+            own = {"left": [diffusion.boundary - 1], "right": [diffusion.boundary]}.get(
+                diffusion.side, [diffusion.boundary - 1, diffusion.boundary])
+            band = max(slots[diffusion.row, index].width for index in own)
+            if band < contacted_activ(rules) - EPSILON:
+                raise PCellError(f"EulerPair: {diffusion.row} diffusion {diffusion.boundary} ({diffusion.net}) "
+                                 f"is {band} um wide, narrower than a contacted Activ "
+                                 f"({contacted_activ(rules):.2f} um)")
             diffusion.rows = cont_rows(diffusion.row, width, pads, rows, template, rules)
 
     # Gates and their contacts

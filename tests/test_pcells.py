@@ -271,6 +271,49 @@ def test_unequal_widths_keep_the_step_off_the_narrow_gate():
     assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.40)
 
 
+# A 0.24 um device between two contacted diffusions of wider devices
+NARROW = {"n_gates": "A B C", "p_gates": "A B C", "n_nets": "VSS Q VSS Y", "p_nets": "VDD Q VDD Y",
+          "n_widths": "0.26 0.24 0.30", "p_widths": "0.30 0.30 0.30", "contacts": "- - 1.14"}
+
+
+def test_narrow_device_takes_its_cont_in_a_wider_band():
+    pair = euler_pair(**NARROW)
+    assert pair.slot("n", 1).width == pytest.approx(0.24)
+    assert [pair.diffusion("n", boundary).contact for boundary in (1, 2)] == [True, True]
+
+
+@pytest.mark.parametrize("widths, message", [
+    ("0.26 0.24 0.255", r"n diffusion 2 \(VSS\) is 0.255 um wide, narrower than a contacted Activ"),
+    ("0.255 0.24 0.30", r"n diffusion 0 \(VSS\) is 0.255 um wide"),
+    ("0.26 0.145 0.30", r"under Act\.a"),
+])
+def test_narrow_device_just_past_each_limit(widths, message):
+    with pytest.raises(PCellError, match=message):
+        euler_pair(**{**NARROW, "n_widths": widths})
+    assert euler_pair(**{**NARROW, "n_widths": "0.26 0.15 0.26"}).slot("n", 1).width == pytest.approx(0.15)
+
+
+def test_two_narrow_devices_cannot_share_a_contacted_diffusion():
+    parameters = {"n_gates": "A B C D", "p_gates": "A B C D", "n_nets": "Y VSS Q VSS Z",
+                  "p_nets": "Y VDD Q VDD Z", "p_widths": "0.30", "contacts": "- - - -"}
+    euler_pair(**parameters, n_widths="0.30 0.26 0.255 0.30")
+    with pytest.raises(PCellError, match=r"n diffusion 2 \(Q\) is 0.255 um wide"):
+        euler_pair(**parameters, n_widths="0.30 0.255 0.255 0.30")
+
+
+@pytest.mark.parametrize("nets, message", [
+    ("VSS Y|Z VSS W", r"n diffusion 1 \(Z\) is 0.255 um wide"),
+    ("W VSS Y|Z VSS", r"n diffusion 2 \(Y\) is 0.255 um wide"),
+])
+def test_narrow_device_beside_a_break_needs_its_own_contacted_band(nets, message):
+    # The wider device across the break holds no Cont of this diffusion
+    parameters = {"n_gates": "A B C", "p_gates": "A B C", "n_nets": nets, "p_nets": nets.replace("VSS", "VDD"),
+                  "p_widths": "0.30", "contacts": "- - -"}
+    euler_pair(**parameters, n_widths="0.30 0.26 0.30")
+    with pytest.raises(PCellError, match=message):
+        euler_pair(**parameters, n_widths="0.30 0.255 0.30")
+
+
 def test_tap_island_keeps_its_place_where_it_holds_psd_k():
     top = round(TEMPLATE.psd_bottom - RULES["pSD.b"], 3)
     assert tap_island_bottom(0.65, top) == pytest.approx(TEMPLATE.nact_bottom - RULES["pSD.c1"])
