@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 from tarn import layers
@@ -13,7 +14,10 @@ from tarn.pcells import RULES, PCellError, euler_pair, gate_pad, pair_parameters
 from tarn.template import TEMPLATE as T, snap_up
 
 NAME = "tl_cfglat_1"
-SITES = 12
+SIX_TRACKS = 6
+FIVE_TRACKS = 5
+FIVE_SITES = 10
+SITES = FIVE_SITES if T.tracks == FIVE_TRACKS else 12
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
 
 FUNCTION = {"Q": "IQ"}
@@ -164,6 +168,10 @@ def track(draw, y, x0, x1):
 
 
 def build(layout):
+    if T.tracks == FIVE_TRACKS:
+        return build_five(layout)
+    if T.tracks != SIX_TRACKS:
+        raise PCellError(f"{NAME} is drawn at {FIVE_TRACKS} and {SIX_TRACKS} tracks, not at {T.tracks}")
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
     draw = Drawing(layout, top)
@@ -250,4 +258,251 @@ def build(layout):
              T.pact_top - pair.slot("p", 2).width - RULES["Gat.c"])
     draw.box(layers.GATPOLY, gate(2) - half_gate, low, gate(3) + half_gate, high)
     draw.box(layers.GATPOLY, gate(3) - half_gate, LOW, gate(3) + half_gate, high)
+    return cells.finish()
+
+
+# ------------------------------------------------------------------------------
+# Five tracks, for the height study
+# ------------------------------------------------------------------------------
+
+# At five tracks the gap holds two Metal1 tracks and neither is free, so the
+# order differs from the six-track one. The storage inverter sits at the left
+# end with STORE_B beside the buffer and the feedback data gate, whose three
+# STORE_B gates are joined in poly. GATE is one poly net from the clock gate's
+# P gate through the input gate's N gate to the GATE inverter, which takes the
+# pin. GATE_B has one contact on each split column, side by side in the gap,
+# and STORE crosses the gap on Metal2.
+FIVE_ORDER = (
+    ("XMN3", "drain",  "XMP3", "drain"),
+    ("XMN6", "source", "XMP6", "source"),
+    ("XMN6", "drain",  "XMP6", "drain"),
+    ("XMN5", "source", "XMP5", "source"),
+    ("XMN4", "source", "XMP4", "source"),
+    ("XMN2", "drain",  "XMP2", "drain"),
+    ("XMN1", "drain",  "XMP1", "drain"),
+)
+
+# Columns of the five-track order
+STORAGE  = 0
+BUFFER   = 1
+FEEDBACK = 3
+CLOCK    = 4
+INPUT    = 5
+INVERTER = 6
+
+FIVE_PINS = {"Q": 2, "D": 7, "GATE": 9}
+
+# The buffer is wider than the five-track bands, so it is drawn as two
+# parallel fingers, which lvs merges again. The narrower N finger takes its
+# Cont in its neighbours' bands. The P finger beside the storage inverter
+# keeps its width, so that the storage inverter's gate contact keeps Cnt.e
+# from the Activ between them.
+FINGERS = {"XMN6": (0.26, 0.24), "XMP6": (0.30, 0.40)}
+
+
+def finger_widths(device, count, template=T):
+    """Widths of the fingers of a device, in the order that FIVE_ORDER lists them."""
+    widths = list(FINGERS.get(device.name, (device.width,)))
+    limit = {"n": template.n_width_max, "p": template.p_width_max}[device.kind]
+    if len(widths) != count:
+        raise PCellError(f"{NAME}: {device.name} is drawn as {len(widths)} finger(s) but placed {count} time(s)")
+    if abs(sum(widths) - device.width) > 1e-6:
+        raise PCellError(f"{NAME}: the fingers of {device.name} add up to {sum(widths):g} um, "
+                         f"not its {device.width:g} um")
+    if any(width > limit + 1e-9 or width < RULES["Act.a"] - 1e-9 for width in widths):
+        raise PCellError(f"{NAME}: {device.name} drawn as {', '.join(f'{width:g}' for width in widths)} um "
+                         f"does not fit its band ({RULES['Act.a']} to {limit} um)")
+    return widths
+
+
+def five_placement(devices=None):
+    if devices is None:
+        devices = {device.name: device for device in read_network(SCHEMATIC, NAME)}
+    counts = {}
+    for n_name, _, p_name, _ in FIVE_ORDER:
+        for name in (n_name, p_name):
+            counts[name] = counts.get(name, 0) + 1
+    for name in counts:
+        if name not in devices:
+            raise PCellError(f"{NAME}: the schematic has no device {name}")
+    unplaced = sorted(set(devices) - set(counts))
+    if unplaced:
+        raise PCellError(f"{NAME}: the five-track order places no {', '.join(unplaced)}")
+    widths = {name: finger_widths(devices[name], count) for name, count in counts.items()}
+
+    columns, used = [], {}
+    for n_name, n_left, p_name, p_left in FIVE_ORDER:
+        slots = []
+        for name, left in ((n_name, n_left), (p_name, p_left)):
+            finger = replace(devices[name], width=widths[name][used.get(name, 0)])
+            used[name] = used.get(name, 0) + 1
+            slots.append(oriented({name: finger}, name, left))
+        columns.append(Column(*slots))
+    return tuple(columns)
+
+
+def five_tracks(template=T):
+    """Metal1 tracks of the gap, M1.b clear of the Cont pads of both rows, and their middle."""
+    n_pad = template.nact_bottom + RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["M1.c1"]
+    p_pad = template.pact_top - RULES["Cnt.c"] - RULES["Cnt.a"] - RULES["M1.c1"]
+    low = n_pad + RULES["M1.b"] + RULES["M1.a"] / 2
+    high = p_pad - RULES["M1.b"] - RULES["M1.a"] / 2
+    if high - low < RULES["M1.a"] + RULES["M1.b"] - 1e-9:
+        raise PCellError(f"{NAME}: the gap holds fewer than two Metal1 tracks")
+    return round(low, 3), round((low + high) / 2, 3), round(high, 3)
+
+
+def five_pair(spaces, contacts, check=False):
+    parameters = pair_parameters(five_placement())
+    parameters.update(split="side", pads="rail", rows=1, contacts=" ".join(contacts),
+                      spaces=" ".join(f"{value:.3f}" for value in spaces))
+    return parameters, euler_pair(**parameters, check=check)
+
+
+def five_spaced_pair():
+    """EulerPair parameters of the five-track latch, the pins on their site columns."""
+    low, middle, high = five_tracks()
+    pad = gate_pad(RULES) / 2
+    half = RULES["Gat.a"] / 2
+    along = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    origin = T.activ_inset
+    spaces = [0.0] * (len(FIVE_ORDER) + 1)
+    blank = ["-"] * len(FIVE_ORDER)
+    blank[CLOCK] = blank[INPUT] = "-/-"
+
+    def widen(boundary, needed):
+        spaces[boundary] = snap_up(spaces[boundary] + max(0.0, needed - 1e-9))
+
+    # Clock gate's GATE_B pad, on its gate line, clear of the feedback data gate
+    parameters, pair = five_pair(spaces, blank)
+    widen(CLOCK, pair.gate_x(FEEDBACK) + half + RULES["Gat.b"] + pad - pair.gate_x(CLOCK))
+
+    # GATE's poly drops between that pad and the input gate's P gate
+    parameters, pair = five_pair(spaces, blank)
+    widen(INPUT, pair.gate_x(CLOCK) + pad + 2 * RULES["Gat.b"] + RULES["Gat.a"] + half - pair.gate_x(INPUT))
+
+    # D's via on its pin column, M1.b clear of GATE_B's Cont pad across the break
+    parameters, pair = five_pair(spaces, blank)
+    d_pin = T.column_x(FIVE_PINS["D"]) - origin
+    gate_b = pair.diffusion("n", INVERTER, side="right").contact_x
+    widen(INVERTER, d_pin + along + RULES["M1.b"] + RULES["Cnt.a"] / 2 - gate_b)
+
+    # Gate contacts, the GATE pad under its pin
+    parameters, pair = five_pair(spaces, blank)
+    store_b = pair.diffusion("n", 0).contact_x
+    storage = snap_up(store_b + RULES["Cnt.a"] / 2 + RULES["M1.b"] + RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+                      - pair.gate_x(STORAGE))
+    rise = high - low - 2 * pad
+    buffer = snap_up(max(0.0, pair.gate_x(STORAGE) + storage + 2 * pad + beside(rise, RULES["Gat.b"])
+                         - pair.gate_x(BUFFER)))
+    gate = round(T.column_x(FIVE_PINS["GATE"]) - origin - pair.gate_x(INVERTER), 3)
+    contacts = [f"{high}@{storage}", f"{low}@{buffer}", "-", "-", f"{low}@0/-", f"-/{high}", f"{middle}@{gate}"]
+    parameters, pair = five_pair(spaces, contacts, check=True)
+
+    width = round(origin + pair.width + T.activ_inset, 3)
+    if width > FIVE_SITES * T.site_width + 1e-9:
+        raise PCellError(f"{NAME}: the five-track devices need {width} um, more than {FIVE_SITES} sites")
+    return parameters, pair, round(origin, 3)
+
+
+def bridge(draw, x0, x1, y, left, right):
+    """Metal1 from a via to a Cont pad at height y, widened to M1.d inside left..right."""
+    across = RULES["V1.a"] / 2 + RULES["V1.c"]
+    along = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    start, stop = min(x0, x1) - along, max(x0, x1) + along
+    room = snap_up(RULES["M1.d"] / (2 * across)) - (stop - start)
+    if room > 0:
+        grow = max(0.0, min(room, right - stop))
+        stop += grow
+        start -= room - grow
+    if start < left - 1e-9 or stop > right + 1e-9:
+        raise PCellError(f"{NAME}: the Metal1 at y = {y} um from x = {x0} to {x1} um does not fit "
+                         f"between {left} and {right} um")
+    draw.box(layers.METAL1, round(start, 3), y - across, round(stop, 3), y + across)
+
+
+def build_five(layout):
+    top = layout.create_cell(NAME)
+    cells = Assembly(layout, top)
+    draw = Drawing(layout, top)
+    width = cells.place("RowFrame", {"sites": FIVE_SITES}, flatten=True)
+    parameters, pair, origin = five_spaced_pair()
+    cells.place("EulerPair", parameters, origin, 0, flatten=True)
+    low, middle, high = five_tracks()
+
+    def diffusion(boundary, side=None):
+        return round(origin + pair.diffusion("n", boundary, side=side).contact_x, 3)
+
+    def contact(column, row=None):
+        return round(origin + pair.contact(column, row).x, 3)
+
+    def gate(column):
+        return round(origin + pair.gate_x(column), 3)
+
+    cont = RULES["Cnt.a"]
+    half_gate = RULES["Gat.a"] / 2
+    pad = gate_pad(RULES) / 2
+    reach = cont / 2 + RULES["M1.c1"]
+    space = RULES["M1.b"]
+    along = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    across = RULES["V1.a"] / 2 + RULES["V1.c"]
+    n_via = T.nact_bottom + RULES["Cnt.c"] + cont / 2
+    p_via = T.pact_top - RULES["Cnt.c"] - cont / 2
+    n_pad = (T.nact_bottom, T.nact_bottom + RULES["Cnt.c"] + cont + RULES["M1.c1"])
+    p_pad = (T.pact_top - RULES["Cnt.c"] - cont - RULES["M1.c1"], T.pact_top)
+    high_via = round(high + RULES["M1.a"] / 2 - across, 3)
+
+    store_b = diffusion(0)
+    vss = (diffusion(1), diffusion(3))
+    q = diffusion(2)
+    store = diffusion(5)
+    d = diffusion(6, "left")
+    gate_b = diffusion(6, "right")
+    pins = {net: T.column_x(column) for net, column in FIVE_PINS.items()}
+
+    # Q and D, N to P on their pins
+    end = RULES["V1.a"] / 2 + RULES["Mn.c1"]
+    for net in ("Q", "D"):
+        length = snap_up(p_via + end - pin_strap(net, FIVE_PINS[net], n_via).y0, 0.01)
+        cells.place("PinStrap", {"net": net, "column": FIVE_PINS[net], "landing_y": n_via, "length": length},
+                    flatten=True)
+        via_pad(draw, pins[net], p_via)
+    store_pad = snap_up(RULES["M1.d"] / (2 * across)) / 2
+    for y in (n_via, p_via):
+        bridge(draw, pins["Q"], q, y, vss[0] + cont / 2 + space, vss[1] - cont / 2 - space)
+        bridge(draw, d, pins["D"], y, store + store_pad + space, gate_b - cont / 2 - space)
+
+    # STORE_B, N to P at the left end and on to the buffer's gates
+    draw.box(layers.METAL1, store_b - cont / 2, n_pad[0], store_b + cont / 2, p_pad[1])
+    track(draw, low, store_b - cont / 2, contact(BUFFER) + reach)
+
+    # STORE, N to P on Metal2, then to the storage inverter's gate
+    for y in (n_via, p_via):
+        via_pad(draw, store, y, alone=2)
+    via_pad(draw, store, high_via)
+    metal2_column(draw, store, n_via, p_via)
+    track(draw, high, contact(STORAGE) - reach, store + along)
+
+    # GATE_B, N to P beside the break, to both split gates
+    draw.box(layers.METAL1, gate_b - cont / 2, n_pad[0], gate_b + cont / 2, p_pad[1])
+    track(draw, low, contact(CLOCK, "n") - reach, gate_b + cont / 2)
+    track(draw, high, contact(INPUT, "p") - reach, gate_b + cont / 2)
+
+    # GATE pin on the GATE inverter's contact
+    cells.place("PinStrap", {"net": "GATE", "column": FIVE_PINS["GATE"], "landing_y": middle}, flatten=True)
+    bridge(draw, pins["GATE"], pins["GATE"], middle, gate_b + cont / 2 + space, width - T.metal1_inset)
+
+    # STORE_B gates joined in poly
+    draw.box(layers.GATPOLY, gate(BUFFER) - half_gate, low + pad - RULES["Gat.a"],
+             gate(FEEDBACK) + half_gate, low + pad)
+
+    # GATE in poly from the clock gate's P gate, down past its GATE_B pad and
+    # through the input gate's N gate to the GATE inverter
+    drop = gate(CLOCK) + pad + RULES["Gat.b"]
+    upper = low + pad + RULES["Gat.b"]
+    lower = T.nact_bottom + max(pair.slot("n", column).width for column in (CLOCK, INPUT, INVERTER)) \
+        + RULES["Gat.d"]
+    draw.box(layers.GATPOLY, gate(CLOCK) - half_gate, upper, drop + RULES["Gat.a"], upper + RULES["Gat.a"])
+    draw.box(layers.GATPOLY, drop, lower, drop + RULES["Gat.a"], upper + RULES["Gat.a"])
+    draw.box(layers.GATPOLY, drop, lower, gate(INVERTER) + half_gate, lower + RULES["Gat.a"])
     return cells.finish()
