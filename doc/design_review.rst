@@ -58,10 +58,11 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
      - ``tests/test_template.py`` for the split-gate gap. The MUX4 and latch
        drawn at five and six tracks, with both areas in
        ``doc/template.rst``.
-     - Partly covered. The split-gate gap is covered by this build. Open are
-       the MUX4 and latch drawn at both heights, built by the issue
-       "Configuration latch and MUX4: Euler placement, retention bench and
-       planted faults".
+     - Partly covered. The split-gate gap is covered by this build, and so
+       are the latch and the tap drawn at both heights (``make study``, with
+       ``tests/test_cfglat.py`` for the five-track build). Open is the MUX4
+       drawn at both heights, built by the issue "Configuration latch and
+       MUX4: Euler placement, retention bench and planted faults".
    * - R2
      - With a 0.16 um rail the Metal1 stack puts the N Activ 0.26 um from the
        shared edge. The gate end cap (Gat.c, 0.18 um) then stops 0.08 um

@@ -447,9 +447,70 @@ contacts. The MUX4 and the latch need at least one free track for their
 internal nets, and Metal3 is not used inside cells.
 
 The height is confirmed by the MUX4 and the latch drawn at five tracks (split
-gates with side-by-side contacts at the 1.57 um pitch) and at six tracks
-(stacked contacts). That is the work of the next issue, which fixes the height
-that gives the smaller MUX4 area with two hit-points on every signal pin.
+gates with side-by-side contacts) and at six tracks (stacked contacts).
+``make study`` builds both at both heights with ``TARN_TRACKS``, and
+``python -m tarn.height build/study`` fixes the height that gives the smaller
+MUX4 area with two hit-points on every signal pin.
+
+At five tracks ``tl_cfglat_1`` is drawn from the same schematic in another
+column order. The storage inverter sits at the left end, so that STORE_B
+reaches the buffer and the feedback data gate, whose three gates are joined
+in poly. GATE is one poly net from the clock gate's P gate under the input
+gate's N gate to the GATE inverter, where the pin lands. Each split-gate column
+has one gate contact, and the two sit side by side in the gap on the two
+Metal1 tracks, which carry GATE_B. STORE crosses the gap on Metal2. The bands
+hold 0.33 um of N and 0.49 um of P, so the buffer is drawn as two parallel
+fingers in each row (N 0.26 and 0.24 um, P 0.30 and 0.40 um), which the lvs
+check merges before it compares sizes. The narrower N finger takes its Cont in
+the bands of its neighbours.
+
+The latch and the tap at both heights are listed in the next table. Area is
+the cell boundary, as in the kit's LEF, and Drawn adds the rail halves beyond
+it. The hit-points are those of ``tarn/access.py``. Both heights of both cells
+passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 12 14 14 22
+
+   * - Cell
+     - Tracks
+     - Sites
+     - Width (um)
+     - Area (um2)
+     - Drawn (um2)
+     - Hit-points D, GATE, Q
+   * - ``tl_cfglat_1``
+     - 5
+     - 10
+     - 4.80
+     - 10.0800
+     - 11.5200
+     - 4, 2, 4
+   * - ``tl_cfglat_1``
+     - 6
+     - 12
+     - 5.76
+     - 14.5152
+     - 16.2432
+     - 5, 3, 2
+   * - ``tl_tap_1``
+     - 5
+     - 2
+     - 0.96
+     - 2.0160
+     - 2.3040
+     - no signal pins
+   * - ``tl_tap_1``
+     - 6
+     - 2
+     - 0.96
+     - 2.4192
+     - 2.7072
+     - no signal pins
+
+The MUX4 decides the height. Until it is drawn at both heights, six tracks
+stays the working value.
 
 11. Rules
 =========
