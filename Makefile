@@ -69,7 +69,9 @@ STUDY_CELLS := tl_tap_1 tl_cfglat_1 tl_mux4_1
 study: $(SETUP)
 	@for tracks in 5 6; do \
 	    out=$(STUDY)/$$tracks; rm -rf $$out; \
-	    TARN_TRACKS=$$tracks $(MAKE) --no-print-directory gds lef BUILD=$$out CELLS="$(STUDY_CELLS)"; \
+	    for cell in $(STUDY_CELLS); do \
+	        TARN_TRACKS=$$tracks $(MAKE) --no-print-directory gds lef BUILD=$$out CELLS=$$cell; \
+	    done; \
 	    TARN_TRACKS=$$tracks $(PYTHON) -m tarn.access --lef $$out/lef --out $$out/access \
 	        $(STUDY_CELLS) > $$out/access.txt; \
 	    $(SIGNOFF) run signoff/height.toml -D tracks=$$tracks --only drc,abutment,lvs,lef \

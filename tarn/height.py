@@ -15,6 +15,7 @@ HEIGHTS = (5, 6)
 DECIDING = "tl_mux4_1"
 CELLS = ("tl_cfglat_1", "tl_mux4_1")
 CHECKS = ("drc", "abutment", "lvs", "lef")
+STUDY_CELLS = ("tl_tap_1", "tl_cfglat_1", "tl_mux4_1")
 ACCESS_LINE = re.compile(r"^(\S+)\s+(\S+)\s+(\d+|-)\s+(pass|fail|no signal pins)\s*$")
 
 
@@ -68,13 +69,19 @@ def read_report(path):
     return checks
 
 
-def check_faults(checks, cell):
-    """Items of one cell (abutment: every item) that did not pass, as 'check item'."""
+def owner(item, cells):
+    """The cell that an item names, or None for a row of abutted cells."""
+    name = str(item.get("name", ""))
+    return next((cell for cell in cells if name == cell or name.startswith(cell + "/")), None)
+
+
+def check_faults(checks, cell, cells=STUDY_CELLS):
+    """Items of one cell, and abutment's rows, that did not pass, as 'check item'."""
     faults = []
     for name in CHECKS:
         items = checks[name]["items"]
-        mine = items if name == "abutment" else \
-            [item for item in items if item.get("name") == cell or str(item.get("name", "")).startswith(cell + "/")]
+        mine = [item for item in items if owner(item, cells) == cell
+                or (name == "abutment" and owner(item, cells) is None)]
         if not mine:
             faults.append(f"{name} has no item for {cell}")
         faults += [f"{name} {item.get('name')}: {item.get('status')}" for item in mine if item.get("status") != "pass"]

@@ -81,6 +81,17 @@ def test_a_fault_at_five_leaves_six(tmp_path, five):
     assert decide(study(tmp_path, 9.0, 12.0, five=five)) == 6
 
 
+def test_abutment_item_of_another_cell_is_its_own(tmp_path):
+    write_run(tmp_path, 5, {"tl_cfglat_1": 5.76, "tl_mux4_1": 9.0}, failing={("abutment", "rows_2.10um")})
+    path = tmp_path / "5" / "signoff" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["abutment"]["items"] = [{"name": "rows_2.10um", "status": "pass"},
+                                             {"name": "tl_mux4_1", "status": "error"}]
+    path.write_text(json.dumps(report))
+    assert read_drawing(tmp_path, 5, "tl_cfglat_1").clean
+    assert read_drawing(tmp_path, 5, "tl_mux4_1").faults == ("abutment tl_mux4_1: error",)
+
+
 def test_nothing_clean_is_no_decision(tmp_path):
     found = study(tmp_path, 9.0, 12.0, five={"failing": {("drc", "tl_mux4_1")}},
                   six={"hits": {("tl_mux4_1", "X"): 1}})
