@@ -358,6 +358,33 @@ def per_column(text, count, what, default):
     return values
 
 
+def break_shifts(text, count):
+    """Cont shift of each diffusion as (left end, right end); 'a|b' moves the two ends of a break apart."""
+    words = tokens(text)
+    if not words:
+        return [(0.0, 0.0)] * count
+    if len(words) == 1 and count > 1:
+        words = words * count
+    if len(words) != count:
+        raise PCellError(f"EulerPair: shifts gives {len(words)} values for {count} columns")
+    found = []
+    for word in words:
+        parts = word.split("|")
+        if len(parts) > 2:
+            raise PCellError(f"EulerPair: shifts: {word!r} has more than one '|'")
+        values = []
+        for part in parts:
+            if part in ("", "-"):
+                values.append(0.0)
+                continue
+            try:
+                values.append(float(part))
+            except ValueError:
+                raise PCellError(f"EulerPair: shifts: {part!r} is not a number") from None
+        found.append((values[0], values[-1]))
+    return found
+
+
 def read_gates(text, row):
     words = tokens(text)
     if not words:
@@ -469,7 +496,7 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
     if length < rules["Gat.a"] - EPSILON or not on_grid(length):
         raise PCellError(f"EulerPair: gate length {length} um is under Gat.a or off the 5 nm grid")
     extra = per_column(spaces, columns + 1, "spaces", 0.0)
-    shift = per_column(shifts, columns + 1, "shifts", 0.0)
+    shift = break_shifts(shifts, columns + 1)
     if any(value < -EPSILON for value in extra):
         raise PCellError("EulerPair: spaces must not be negative")
 
@@ -536,15 +563,27 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
             start = gate_spans[index - 1][1] if index > 0 else 0.0
             stop = gate_spans[index][0] if index < columns else total
             if left and right and not broken:
-                diffusions.append(shared_diffusion(row, index, left, start, stop, shift[index], slots,
+                if shift[index][0] != shift[index][1]:
+                    raise PCellError(f"EulerPair: shift {shift[index][0]}|{shift[index][1]} at boundary {index} "
+                                     "splits a diffusion that has no break")
+                diffusions.append(shared_diffusion(row, index, left, start, stop, shift[index][0], slots,
                                                    bare_nets, activ, template, rules))
                 continue
             if left:
-                diffusions.append(end_diffusion(row, index, left, start, +1, shift[index], slots[row, index - 1],
+                diffusions.append(end_diffusion(row, index, left, start, +1, shift[index][0], slots[row, index - 1],
                                                 activ, template, rules))
             if right:
-                diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index], slots[row, index],
+                diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index][1], slots[row, index],
                                                 activ, template, rules))
+    for row in ROWS:
+        for index, (left, right, broken) in enumerate(bounds[row]):
+            if not broken:
+                continue
+            ends = {item.side: item for item in diffusions if item.row == row and item.boundary == index}
+            space = round(ends["right"].x0 - ends["left"].x1, 3)
+            if space < rules["Act.b"] - EPSILON:
+                raise PCellError(f"EulerPair: the {row} break at boundary {index} leaves {space} um of Activ space, "
+                                 f"under Act.b ({rules['Act.b']} um); add to its spaces")
     for diffusion in diffusions:
         if diffusion.contact:
             width = max(slot.width for slot in neighbours(slots, diffusion.row, diffusion.boundary))
@@ -966,7 +1005,7 @@ class EulerPair(db.PCellDeclarationHelper):
         self.param("p_widths", self.TypeString, "p widths (um)", default="")
         self.param("length", self.TypeDouble, "Gate length (um, 0 for Gat.a)", default=0.0)
         self.param("spaces", self.TypeString, "Extra width at each diffusion (um)", default="")
-        self.param("shifts", self.TypeString, "Cont shift at each diffusion (um)", default="")
+        self.param("shifts", self.TypeString, "Cont shift at each diffusion (um, a|b at a break)", default="")
         self.param("contacts", self.TypeString, "Gate contact of each column (y@dx, n/p when split)", default="")
         self.param("split", self.TypeString, "Split contacts (stacked or side)", default="stacked")
         self.param("pads", self.TypeString, "Cont rows (centre or rail)", default="centre")

@@ -262,6 +262,44 @@ def test_break_between_equal_nets_when_asked():
         pair.diffusion("n", 1, "M")
 
 
+def test_break_ends_move_apart_by_their_own_shifts():
+    plain = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|N Z", p_nets="Y M|N Z", spaces="0 0.5 0")
+    moved = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|N Z", p_nets="Y M|N Z", spaces="0 0.5 0",
+                       shifts="0 0.1|-0.2 0")
+    for row in ("n", "p"):
+        left, right = plain.diffusion(row, 1, side="left"), plain.diffusion(row, 1, side="right")
+        assert moved.diffusion(row, 1, side="left").contact_x == pytest.approx(left.contact_x + 0.1)
+        assert moved.diffusion(row, 1, side="right").contact_x == pytest.approx(right.contact_x - 0.2)
+    swapped = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|N Z", p_nets="Y M|N Z", spaces="0 0.5 0",
+                         shifts="0 0.2|-0.1 0")
+    assert swapped.diffusion("n", 1, side="left").contact_x == pytest.approx(
+        plain.diffusion("n", 1, side="left").contact_x + 0.2)
+    assert swapped.diffusion("n", 1, side="right").contact_x == pytest.approx(
+        plain.diffusion("n", 1, side="right").contact_x - 0.1)
+
+
+def test_break_shifts_keep_the_activ_space():
+    # 0.15 of spaces, less 0.075 and 0.075 of shifts, leaves exactly Act.b (0.21 um)
+    pair = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|N Z", p_nets="Y M|N Z", spaces="0 0.15 0",
+                      shifts="0 0.075|-0.075 0")
+    left, right = pair.diffusion("n", 1, side="left"), pair.diffusion("n", 1, side="right")
+    assert right.x0 - left.x1 == pytest.approx(0.21)
+    with pytest.raises(PCellError, match="leaves 0.205 um of Activ space, under Act.b"):
+        euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M|N Z", p_nets="Y M|N Z", spaces="0 0.15 0",
+                   shifts="0 0.08|-0.075 0")
+
+
+@pytest.mark.parametrize("shifts, message", [
+    ("0 0.1|-0.1 0", "splits a diffusion that has no break"),
+    ("0 0.1|x 0", "'x' is not a number"),
+    ("0 0.1|0|0 0", "more than one '|'"),
+    ("0 0", "2 values for 3 columns"),
+])
+def test_garbled_shifts_fail_clearly(shifts, message):
+    with pytest.raises(PCellError, match=message):
+        euler_pair(n_gates="A B", p_gates="A B", n_nets="Y M Z", p_nets="Y M Z", shifts=shifts)
+
+
 def test_unequal_widths_keep_the_step_off_the_narrow_gate():
     pair = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y VSS Z", p_nets="Y VDD Z",
                       n_widths="0.30 0.50", p_widths="0.70 0.40", contacts="1.26 1.26")
