@@ -920,6 +920,11 @@ def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     strip = rules["pSD.a"]
     drawing.box(layers.PSD, 0, template.psd_bottom, strip, template.psd_top)
     drawing.box(layers.PSD, width - strip, template.psd_bottom, width, template.psd_top)
+
+    # A bar over the notch along the shared edge. Without it, a flipped tap
+    # one site along leaves a pSD neck narrower than pSD.a across the edge.
+    bar = round(template.height - rules["pSD.a"], 3)
+    drawing.box(layers.PSD, strip, bar, width - strip, template.psd_top)
     inset = snap_up(max(rules["pSD.b"] / 2, rules["pSD.d"] - template.activ_inset))
     island_bottom = round(template.nact_bottom - rules["pSD.c1"], 3)
     island_top = round(template.psd_bottom - rules["pSD.b"], 3)
@@ -929,7 +934,7 @@ def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     tie_left = strip + rules["pSD.d1"]
     tie_right = width - strip - rules["pSD.d1"]
     tie_bottom = round(template.nwell_edge + rules["NW.e"], 3)
-    tie_top = round(template.height - rules["NW.e"], 3)
+    tie_top = round(min(template.height - rules["NW.e"], bar - rules["pSD.d1"]), 3)
     drawing.box(layers.ACTIV, tie_left, tie_bottom, tie_right, tie_top)
     rows = contact_rows(tie_bottom, tie_top, rules)
     for row in rows:
