@@ -22,14 +22,24 @@ cell for comparison.
 | Cell | Function | Devices (W/L, um) | Sites | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
 | `tl_inv_1` | Y = !A | N 0.50/0.13, P 0.74/0.13 | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
+| `tl_mux4_1` | X = A[S1 S0] | every device N 0.30/0.13 or P 0.34/0.13 | 28 | 33.8688 | `sg13g2_mux4_1` | 38.1024 |
 | `tl_tap_1` | NWell and substrate ties | none | 2 | 2.4192 | none | |
 
 Areas are those of the cell boundary, as in the kit's LEF. The specification
 row `inv_1_area` is judged by `signoff` on the bounding box of every drawn
 shape, which includes the halves of the rails beyond the boundary, and gives
-4.0608 um2 for `tl_inv_1` in `signoff run signoff/tarn.toml`.
+4.0608 um2 for `tl_inv_1` in `signoff run signoff/tarn.toml`. For
+`tl_mux4_1` that figure is 37.9008 um2 (28 sites by 2.82 um).
 
-The rest of the plan (latch, MUX4, flip-flop, MUX2, tri-state buffer, buffer,
+`tl_mux4_1` is a two-level transmission-gate tree with its own select
+inverters and a non-inverting output buffer, 20 devices. Its devices are
+narrower than the template's split-gate bands, so that three Metal1 tracks
+fit in the N to P gap. Gate nets run on two poly rows beside the Activ and
+reach the tracks through Cont, and Metal1 risers or Metal2 columns link the
+N and P diffusions of a net. The pins A0 to A3 and X are Metal2 bars that run from the N pad to
+the P pad of their column (0.27 to 2.165 um), S0 and S1 are 0.72 um bars.
+
+The rest of the plan (latch, flip-flop, MUX2, tri-state buffer, buffer,
 tie cells, filler and the switch-box tile) is not built yet and stands in
 `signoff/pending`.
 
