@@ -22,9 +22,10 @@ says what exists, not what a run returned. The outcome of every covered test is
 printed by each CI run and is not recorded here.
 
 The present build holds the height study (``tarn/template.py`` with
-``tests/test_template.py``), the PCells, ``tl_inv_1`` and ``tl_tap_1`` with
-their LEF, and ``signoff run signoff/tarn.toml`` in CI with the drc, abutment,
-lvs, pex, lef and original checks on those two cells.
+``tests/test_template.py``), the PCells, ``tl_inv_1``, ``tl_mux4_1`` and
+``tl_tap_1`` with their LEF, and ``signoff run signoff/tarn.toml`` in CI with
+the drc, abutment, lvs, pex, lef, original and logic checks on those cells
+and the two MUX4 faults.
 
 2. Findings
 ===========
@@ -58,10 +59,10 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
      - ``tests/test_template.py`` for the split-gate gap. The MUX4 and latch
        drawn at five and six tracks, with both areas in
        ``doc/template.rst``.
-     - Partly covered. The split-gate gap is covered by this build. Open are
-       the MUX4 and latch drawn at both heights, built by the issue
-       "Configuration latch and MUX4: Euler placement, retention bench and
-       planted faults".
+     - Partly covered. The split-gate gap is covered by this build, and
+       ``tl_mux4_1`` is drawn at six tracks in 28 sites. Open are the MUX4 at
+       five tracks and the latch at both heights, with their areas in
+       ``doc/template.rst``.
    * - R2
      - With a 0.16 um rail the Metal1 stack puts the N Activ 0.26 um from the
        shared edge. The gate end cap (Gat.c, 0.18 um) then stops 0.08 um
@@ -102,8 +103,10 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        nothing else.
      - The four fault entries, each caught in ``signoff run``. A test that
        ``make gds`` leaves the LEF and Liberty files untouched.
-     - Open, built by the issue "Configuration latch and MUX4: Euler
-       placement, retention bench and planted faults".
+     - Partly covered. The two MUX4 faults (S0 and S1 swapped in the layout,
+       and in schematic and layout) build with ``make gds`` and are entries
+       of ``signoff run``. Open are the two latch faults and the test that
+       ``make gds`` leaves the LEF and Liberty untouched.
    * - R5
      - Every configuration bit is random at power-up. Two ``tl_ebufn_1`` on
        one long line can fight, and a line with no driver floats into its
