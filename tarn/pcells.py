@@ -358,6 +358,33 @@ def per_column(text, count, what, default):
     return values
 
 
+def break_shifts(text, count):
+    """Cont shift of each diffusion as (left end, right end); 'a|b' moves the two ends of a break apart."""
+    words = tokens(text)
+    if not words:
+        return [(0.0, 0.0)] * count
+    if len(words) == 1 and count > 1:
+        words = words * count
+    if len(words) != count:
+        raise PCellError(f"EulerPair: shifts gives {len(words)} values for {count} columns")
+    found = []
+    for word in words:
+        parts = word.split("|")
+        if len(parts) > 2:
+            raise PCellError(f"EulerPair: shifts: {word!r} has more than one '|'")
+        values = []
+        for part in parts:
+            if part in ("", "-"):
+                values.append(0.0)
+                continue
+            try:
+                values.append(float(part))
+            except ValueError:
+                raise PCellError(f"EulerPair: shifts: {part!r} is not a number") from None
+        found.append((values[0], values[-1]))
+    return found
+
+
 def read_gates(text, row):
     words = tokens(text)
     if not words:
@@ -473,7 +500,7 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
     if length < rules["Gat.a"] - EPSILON or not on_grid(length):
         raise PCellError(f"EulerPair: gate length {length} um is under Gat.a or off the 5 nm grid")
     extra = per_column(spaces, columns + 1, "spaces", 0.0)
-    shift = per_column(shifts, columns + 1, "shifts", 0.0)
+    shift = break_shifts(shifts, columns + 1)
     if any(value < -EPSILON for value in extra):
         raise PCellError("EulerPair: spaces must not be negative")
 
@@ -540,15 +567,27 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
             start = gate_spans[index - 1][1] if index > 0 else 0.0
             stop = gate_spans[index][0] if index < columns else total
             if left and right and not broken:
-                diffusions.append(shared_diffusion(row, index, left, start, stop, shift[index], slots,
+                if shift[index][0] != shift[index][1]:
+                    raise PCellError(f"EulerPair: shift {shift[index][0]}|{shift[index][1]} at boundary {index} "
+                                     "splits a diffusion that has no break")
+                diffusions.append(shared_diffusion(row, index, left, start, stop, shift[index][0], slots,
                                                    bare_nets, activ, template, rules))
                 continue
             if left:
-                diffusions.append(end_diffusion(row, index, left, start, +1, shift[index], slots[row, index - 1],
+                diffusions.append(end_diffusion(row, index, left, start, +1, shift[index][0], slots[row, index - 1],
                                                 activ, template, rules))
             if right:
-                diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index], slots[row, index],
+                diffusions.append(end_diffusion(row, index, right, stop, -1, shift[index][1], slots[row, index],
                                                 activ, template, rules))
+    for row in ROWS:
+        for index, (left, right, broken) in enumerate(bounds[row]):
+            if not broken:
+                continue
+            ends = {item.side: item for item in diffusions if item.row == row and item.boundary == index}
+            space = round(ends["right"].x0 - ends["left"].x1, 3)
+            if space < rules["Act.b"] - EPSILON:
+                raise PCellError(f"EulerPair: the {row} break at boundary {index} leaves {space} um of Activ space, "
+                                 f"under Act.b ({rules['Act.b']} um); add to its spaces")
     # A device narrower than a contacted Activ takes its Cont in a wider neighbour's band
     for diffusion in diffusions:
         if diffusion.contact:
@@ -913,6 +952,11 @@ def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     strip = rules["pSD.a"]
     drawing.box(layers.PSD, 0, template.psd_bottom, strip, template.psd_top)
     drawing.box(layers.PSD, width - strip, template.psd_bottom, width, template.psd_top)
+
+    # A bar over the notch along the shared edge. Without it, a flipped tap
+    # one site along leaves a pSD neck narrower than pSD.a across the edge.
+    bar = round(template.height - rules["pSD.a"], 3)
+    drawing.box(layers.PSD, strip, bar, width - strip, template.psd_top)
     inset = snap_up(max(rules["pSD.b"] / 2, rules["pSD.d"] - template.activ_inset))
     island_top = round(template.psd_bottom - rules["pSD.b"], 3)
     island_bottom = tap_island_bottom(width - 2 * inset, island_top, template, rules)
@@ -922,7 +966,7 @@ def draw_tap_cell(drawing, sites, template=TEMPLATE, rules=RULES):
     tie_left = strip + rules["pSD.d1"]
     tie_right = width - strip - rules["pSD.d1"]
     tie_bottom = round(template.nwell_edge + rules["NW.e"], 3)
-    tie_top = round(template.height - rules["NW.e"], 3)
+    tie_top = round(min(template.height - rules["NW.e"], bar - rules["pSD.d1"]), 3)
     drawing.box(layers.ACTIV, tie_left, tie_bottom, tie_right, tie_top)
     rows = contact_rows(tie_bottom, tie_top, rules)
     for row in rows:
@@ -999,7 +1043,7 @@ class EulerPair(db.PCellDeclarationHelper):
         self.param("p_widths", self.TypeString, "p widths (um)", default="")
         self.param("length", self.TypeDouble, "Gate length (um, 0 for Gat.a)", default=0.0)
         self.param("spaces", self.TypeString, "Extra width at each diffusion (um)", default="")
-        self.param("shifts", self.TypeString, "Cont shift at each diffusion (um)", default="")
+        self.param("shifts", self.TypeString, "Cont shift at each diffusion (um, a|b at a break)", default="")
         self.param("contacts", self.TypeString, "Gate contact of each column (y@dx, n/p when split)", default="")
         self.param("split", self.TypeString, "Split contacts (stacked or side)", default="stacked")
         self.param("pads", self.TypeString, "Cont rows (centre or rail)", default="centre")
