@@ -22,10 +22,12 @@ says what exists, not what a run returned. The outcome of every covered test is
 printed by each CI run and is not recorded here.
 
 The present build holds the height study (``tarn/template.py`` with
-``tests/test_template.py``), the PCells, ``tl_inv_1``, ``tl_mux4_1`` and
-``tl_tap_1`` with their LEF, and ``signoff run signoff/tarn.toml`` in CI with
-the drc, abutment, lvs, pex, lef, original and logic checks on those cells
-and the two MUX4 faults.
+``tests/test_template.py``, and ``make study`` with ``tarn/height.py``), the
+PCells with ``EulerPair``, the Euler placement (``tarn/euler.py``), the
+hit-point count (``tarn/access.py``), the cells ``tl_inv_1``, ``tl_tap_1``,
+``tl_cfglat_1`` and ``tl_mux4_1`` with their LEF and Verilog, the retention
+bench, and ``signoff run signoff/tarn.toml`` in CI with the drc, abutment,
+lvs, pex, lef, original, logic, spec and faults checks on those cells.
 
 2. Findings
 ===========
@@ -103,10 +105,13 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        nothing else.
      - The four fault entries, each caught in ``signoff run``. A test that
        ``make gds`` leaves the LEF and Liberty files untouched.
-     - Partly covered. The two MUX4 faults (S0 and S1 swapped in the layout,
-       and in schematic and layout) build with ``make gds`` and are entries
-       of ``signoff run``. Open are the two latch faults and the test that
-       ``make gds`` leaves the LEF and Liberty untouched.
+     - Covered by this build. The four faults (MUX4 selects swapped in the
+       layout, and in schematic and layout; latch feedback cut in the
+       layout, and in schematic and layout) build with ``make gds`` and are
+       ``[[fault]]`` entries of ``signoff run signoff/tarn.toml``.
+       ``tests/test_build.py`` runs ``make gds`` in a copy of the project and
+       compares the committed LEF, Liberty and Verilog files before and
+       after.
    * - R5
      - Every configuration bit is random at power-up. Two ``tl_ebufn_1`` on
        one long line can fight, and a line with no driver floats into its
@@ -162,10 +167,11 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        worse of the two.
      - Retention bench with the locked row ``cfglat_retention``, its time
        printed in CI. The feedback-cut fault caught by that row.
-     - Partly covered. ``benches/cfglat_retention.sp`` runs in CI with the
-       row at tt and ss. The feedback-cut fault fails the row at ss, but
-       ngspice stops its tt run, so signoff does not count the catch
-       (pending row ``tarn:faults:latch-feedback-both``).
+     - Covered by this build. ``benches/cfglat_retention.sp`` runs in CI
+       with the row at tt and ss, and the fault ``latch-feedback-both`` is
+       caught by that row at both corners. The deck uses Gear integration,
+       because the floating store node of the faulty latch stopped the
+       trapezoidal run at tt with a time step too small.
 
 3. Switch-box cases
 ===================
@@ -237,9 +243,11 @@ written with the run that made it.
      - not measured yet
    * - Retention bench with its fault (R8)
      - about 5 minutes on two cores
-     - 94 s of wall time for both corners side by side in ``signoff sim
-       signoff/tarn.toml retention`` (about 87 core-seconds a corner), and
-       88 s for both faults in ``signoff run signoff/tarn.toml``
+     - 73 s of wall time for the tt corner alone in ``signoff sim
+       signoff/tarn.toml retention --corner tt``. In ``make check`` on an
+       8-core machine, at the merge of ``tl_mux4_1``, the spec check took
+       99 s with both corners and the faults check 171 s for all five
+       faults, the latch's two among them.
    * - Power-up supply current of one long line (R5)
      - at most 5 uA at tt and ss
      - not measured yet
