@@ -98,6 +98,7 @@ check: library
 	@status=0; \
 	$(MAKE) test || status=1; \
 	$(MAKE) access || status=1; \
+	$(MAKE) study || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status
