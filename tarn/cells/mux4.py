@@ -9,11 +9,14 @@ import klayout.db as db
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.library import Assembly
-from tarn.pcells import RULES
+from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
+from tarn.template import snap_up
 from tarn.template import TEMPLATE as T
 
 NAME = "tl_mux4_1"
-SITES = 28
+SIX_TRACKS = 6
+FIVE_TRACKS = 5
+SIX_SITES = 28
 
 FUNCTION = {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}
 PINS = {"A0": "input", "A1": "input", "A2": "input", "A3": "input",
@@ -354,10 +357,14 @@ def strap(cells, net, column, low, high, vias):
 
 
 def build(layout):
+    if T.tracks == FIVE_TRACKS:
+        return build_five(layout)
+    if T.tracks != SIX_TRACKS:
+        raise PCellError(f"{NAME} is drawn at {FIVE_TRACKS} and {SIX_TRACKS} tracks, not at {T.tracks}")
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
     draw = Drawing(layout, top)
-    cells.place("RowFrame", {"sites": SITES}, flatten=True)
+    cells.place("RowFrame", {"sites": SIX_SITES}, flatten=True)
     cells.place("EulerPair", pair_parameters(), flatten=True)
     draw_poly(draw)
     draw_metal1(draw)
@@ -370,3 +377,413 @@ def build(layout):
     strap(cells, "S0", *PIN_COLUMNS["S0"])
     strap(cells, "S1", *PIN_COLUMNS["S1"])
     return cells.finish()
+
+
+# ------------------------------------------------------------------------------
+# Five tracks, for the height study
+# ------------------------------------------------------------------------------
+
+# At five tracks the gap holds two Metal1 tracks, LOW and TREE on the lower
+# one and HIGH on the upper one, so the select nets run in poly. Transmission
+# gates of one polarity share two poly bars in the gap (N gates on the lower
+# bar, P gates on the upper one). Between the two polarities of each select a
+# diffusion break leaves a field, where the select crosses over to the other
+# bar in poly and its complement crosses under it through Metal1 at the
+# contact rows and a Metal2 column, which leaves both tracks free. Every
+# diffusion net that the N and P rows share crosses the gap on Metal2.
+FIVE_COLUMNS = (
+    ("INV0", "S0", "S0"),
+    ("TG0", "S0_B", "S0"),
+    ("TG2", "S0_B", "S0"),
+    ("TG3", "S0", "S0_B"),
+    ("TG1", "S0", "S0_B"),
+    ("TG6", "S1_B", "S1"),
+    ("TG7", "S1", "S1_B"),
+    ("INV1", "S1", "S1"),
+    ("INV8", "TREE", "TREE"),
+    ("INV9", "TREE_B", "TREE_B"),
+)
+
+# Diffusion nets at each boundary, n row then p row, a|b at a break
+FIVE_NETS = (
+    ("VSS", "VDD"),
+    ("S0_B|A0", "S0_B|A0"),
+    ("LOW|HIGH", "LOW|HIGH"),
+    ("A2|HIGH", "A2|HIGH"),
+    ("A3|A1", "A3|A1"),
+    ("LOW", "LOW"),
+    ("TREE|TREE", "TREE|TREE"),
+    ("HIGH|S1_B", "HIGH|S1_B"),
+    ("VSS", "VDD"),
+    ("TREE_B|VSS", "TREE_B|VDD"),
+    ("X", "X"),
+)
+
+# Cont columns and gates along the cell, left to right, each with the rule
+# distance from the one before: gate to Cont, Cont to Cont across a break,
+# the field's contact columns, and the strap beside an offset gate contact
+FIVE_ORDER = (
+    ("VSS0", "edge"),
+    ("INV0", "gate"),
+    ("S0_B", "strap"),
+    ("A0", "break"),
+    ("TG0", "gate"),
+    ("LOW", "gate"),
+    ("HIGH", "break"),
+    ("TG2", "gate"),
+    ("A2", "gate"),
+    ("S0_B.down", "into"),
+    ("S0.cross", "descend"),
+    ("S0_B.up", "climb"),
+    ("HIGH.3", "into"),
+    ("TG3", "gate"),
+    ("A3", "gate"),
+    ("A1", "break"),
+    ("TG1", "gate"),
+    ("LOW.1", "gate"),
+    ("TG6", "gate"),
+    ("TREE", "gate"),
+    ("S1_B.down", "into"),
+    ("S1.cross", "descend"),
+    ("S1_B.up", "climb"),
+    ("TREE.7", "into"),
+    ("TG7", "gate"),
+    ("HIGH.7", "gate"),
+    ("S1_B", "break"),
+    ("INV1", "beside"),
+    ("VSS1", "gate"),
+    ("INV8", "gate"),
+    ("TREE_B", "strap"),
+    ("VSS9", "break"),
+    ("INV9", "gate"),
+    ("X", "strap"),
+)
+
+# Pins on Cont columns, with how far the pin may sit from its Cont (left,
+# right): a pin toward a gate must keep its Via1 pads clear of the Cont pads
+# on the far side of that gate
+FIVE_PINS = {
+    "A0": ("A0", -0.065, 0.04),
+    "A2": ("A2", -0.04, 0.2),
+    "A3": ("A3", -0.04, 0.2),
+    "A1": ("A1", -0.2, 0.04),
+    "X":  ("X", -0.2, 0.2),
+}
+
+# Cont columns whose Metal1 at the N Cont row stands alone under a track, so
+# the tidying step must find room for it to grow to M1.d along the row
+NP_ISLANDS = ("A0", "HIGH", "A2", "HIGH.3", "A3", "A1", "HIGH.7", "S1_B")
+FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
+
+# Gate contacts on a common gate sit this far left of the gate line, clear of
+# the strap on its right. INV8's contact at the lower track also keeps Gat.b
+# from INV1's at the upper one, so it moves less.
+ASIDE = {"INV0": 0.10, "INV1": 0.0, "INV8": 0.04, "INV9": 0.10}
+
+
+class FivePlan:
+    """x of every Cont column, gate, field column and pin at five tracks."""
+
+    def __init__(self, template=T, rules=RULES):
+        self.template = template
+        half_cont = rules["Cnt.a"] / 2
+        pad = gate_pad(rules) / 2
+        self.levels = five_levels(template, rules)
+        along = rules["V1.a"] / 2 + rules["V1.c1"]
+        metal = half_cont + rules["M1.c1"]
+        bar_low, bar_high = self.levels["bars"]
+        below = bar_low[0] - (self.levels["np"] + pad)
+        above = self.levels["pp"] - pad - bar_high[1]
+        gaps = {
+            "gate": rules["Gat.a"] / 2 + rules["Cnt.f"] + half_cont,
+            "break": rules["Cnt.a"] + 2 * rules["Cnt.c"] + rules["Act.b"],
+            "beside": max(2 * metal + rules["M1.b"], 2 * pad + rules["Gat.b"],
+                          pad + rules["Gat.b"] + rules["Gat.a"] / 2),
+            "into": along + rules["M1.b"] + metal,
+            "descend": pad + beside(below, rules["Gat.b"]) + rules["Gat.a"] / 2,
+            "climb": pad + beside(above, rules["Gat.b"]) + rules["Gat.a"] / 2,
+        }
+        n_pad = rules["Cnt.c"] + rules["Cnt.a"] + rules["M1.c1"]
+        island = snap_up(rules["M1.d"] / n_pad)
+        self.x, self.pins = {}, {}
+        reference = previous = None
+        row = []
+        for name, step in FIVE_ORDER:
+            if step == "edge":
+                x = template.activ_inset + rules["Cnt.c"] + half_cont
+            elif step == "strap":
+                x = snap_up(reference + metal - ASIDE[previous] + rules["M1.b"] + rules["M1.a"] / 2)
+            else:
+                x = snap_up(reference + gaps[step])
+            # Room for the Metal1 island of the Cont column before this one
+            reach = self.row_metal(name, x, along, metal, half_cont)
+            if reach and len(row) >= 2 and row[-1][0] in NP_ISLANDS:
+                least = row[-2][2] + 2 * rules["M1.b"] + island + (x - reach[0])
+                x = max(x, snap_up(least))
+
+            pinned = [net for net, (element, _, _) in FIVE_PINS.items() if element == name]
+            for net in pinned:
+                _, left, right = FIVE_PINS[net]
+                column = math.ceil((x + left) / template.site_width - 0.5 - 1e-9)
+                pin = template.column_x(column)
+                if pin > x + right + 1e-9:
+                    x = round(pin - right, 3)
+                self.pins[net] = pin
+            self.x[name] = round(x, 3)
+            reference = max([x] + [self.pins[net] for net in pinned])
+            previous = name
+            reach = self.row_metal(name, x, along, metal, half_cont)
+            if reach:
+                row.append((name, *reach))
+
+            # Select pins beside their inverters' gates
+            if name == "INV1":
+                self.pins["S1"] = self.select_pin(self.x["S1_B"] + along + rules["M1.b"] + metal)
+            if name == "TREE_B":
+                least = self.pins["S1"] + along + rules["M1.b"] + rules["M1.a"] / 2
+                if self.x[name] < least - 1e-9:
+                    self.x[name] = snap_up(least)
+                    reference = self.x[name]
+        self.pins["S0"] = template.column_x(0)
+        self.row = row
+        self.island = island
+
+        # Cell edge past the last Cont and the X pin
+        right = max(self.x["X"] + half_cont + rules["Cnt.c"] + template.activ_inset,
+                    self.pins["X"] + template.pin_width / 2 + template.metal2_inset,
+                    self.pins["X"] + along + template.metal1_inset)
+        self.sites = math.ceil(right / template.site_width - 1e-9)
+        self.width = round(self.sites * template.site_width, 3)
+
+    def row_metal(self, name, x, along, metal, half_cont):
+        """Left and right edge of an element's Metal1 at the N Cont row, or None."""
+        if name in FIVE_GATES or name.endswith(".up"):
+            return None
+        if name.endswith(".down"):
+            return (x - metal, x + metal)
+        pinned = [self.pins[net] for net, (element, _, _) in FIVE_PINS.items()
+                  if element == name and net in self.pins]
+        centre = pinned[0] if pinned else x
+        if pinned or name in FIVE_METAL2:
+            return (min(x - half_cont, centre - along), max(x + half_cont, centre + along))
+        return (x - half_cont, x + half_cont)
+
+    def select_pin(self, least):
+        column = math.ceil(least / self.template.site_width - 0.5 - 1e-9)
+        return self.template.column_x(column)
+
+
+def beside(rise, space):
+    """Horizontal room for a space between two boxes that are rise apart vertically."""
+    return math.sqrt(max(0.0, space * space - rise * rise))
+
+
+def five_levels(template=T, rules=RULES):
+    """y of the contact rows, the two Metal1 tracks and the two poly bars in the gap."""
+    cont = rules["Cnt.a"]
+    np = round(template.nact_bottom + rules["Cnt.c"] + cont / 2, 3)
+    pp = round(template.pact_top - rules["Cnt.c"] - cont / 2, 3)
+    n_top = round(template.nact_bottom + N_WIDTH, 3)
+    p_bottom = round(template.pact_top - P_WIDTH, 3)
+    n_pad = np + cont / 2 + rules["M1.c1"]
+    p_pad = pp - cont / 2 - rules["M1.c1"]
+    low = round(n_pad + rules["M1.b"] + rules["M1.a"] / 2, 3)
+    away = max(rules["Cnt.e"] + cont / 2, rules["Gat.d"] + gate_pad(rules) / 2)
+    high = round(p_bottom - away, 3)
+    across = rules["V1.a"] / 2 + rules["V1.c"]
+    high_via = round(p_pad - rules["M1.b"] - across, 3)
+    if high - low < rules["M1.a"] + rules["M1.b"] - 1e-9:
+        raise PCellError(f"{NAME}: the gap holds fewer than two Metal1 tracks")
+    if high_via - across < low + rules["M1.a"] / 2 + rules["M1.b"] - 1e-9:
+        raise PCellError(f"{NAME}: a Via1 on the upper track comes too close to the lower track")
+    lower = (round(n_top + rules["Gat.d"], 3), round(n_top + rules["Gat.d"] + rules["Gat.a"], 3))
+    upper = (round(p_bottom - rules["Gat.d"] - rules["Gat.a"], 3), round(p_bottom - rules["Gat.d"], 3))
+    return {"np": np, "pp": pp, "low": low, "high": high, "high_via": high_via, "bars": (lower, upper)}
+
+
+# Cont columns at each boundary, one at a shared diffusion and two at a break
+FIVE_CONTS = (
+    ("VSS0",), ("S0_B", "A0"), ("LOW", "HIGH"), ("A2", "HIGH.3"), ("A3", "A1"), ("LOW.1",),
+    ("TREE", "TREE.7"), ("HIGH.7", "S1_B"), ("VSS1",), ("TREE_B", "VSS9"), ("X",),
+)
+
+# Nets that cross the gap on a Metal2 column, at their Cont or field column
+FIVE_METAL2 = ("LOW", "HIGH", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B")
+
+
+def number(value):
+    return f"{round(value, 3) or 0.0:.3f}"
+
+
+def five_pair_parameters(plan, rules=RULES):
+    """EulerPair parameters that put every gate and Cont where the plan has it."""
+    gates = [plan.x[name] for name, _, _ in FIVE_COLUMNS]
+    origin = plan.template.activ_inset
+    length = rules["Gat.a"]
+    end = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
+    contacted = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    natural = length / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2
+    spaces, shifts = [], []
+    for boundary, conts in enumerate(FIVE_CONTS):
+        if boundary == 0:
+            spaces.append(gates[0] - length / 2 - origin - end)
+            shifts.append(number(plan.x[conts[0]] - (gates[0] - natural)))
+        elif boundary == len(gates):
+            spaces.append(0.0)
+            shifts.append(number(plan.x[conts[0]] - (gates[-1] + natural)))
+        else:
+            need = gates[boundary] - gates[boundary - 1] - length
+            if len(conts) == 2:
+                spaces.append(need - 2 * end - rules["Act.b"])
+                shifts.append(number(plan.x[conts[0]] - (gates[boundary - 1] + natural)) + "|"
+                              + number(plan.x[conts[1]] - (gates[boundary] - natural)))
+            else:
+                spaces.append(need - contacted)
+                shifts.append(number(plan.x[conts[0]] - (gates[boundary - 1] + gates[boundary]) / 2))
+    if any(space < -1e-6 for space in spaces):
+        raise PCellError(f"{NAME}: the five-track plan puts two gates closer than their diffusion allows")
+    return {
+        "n_gates": " ".join(n for _, n, _ in FIVE_COLUMNS),
+        "p_gates": " ".join(p for _, _, p in FIVE_COLUMNS),
+        "n_nets": " ".join(n for n, _ in FIVE_NETS),
+        "p_nets": " ".join(p for _, p in FIVE_NETS),
+        "n_widths": f"{N_WIDTH:g}", "p_widths": f"{P_WIDTH:g}",
+        "spaces": " ".join(f"{max(0.0, space):.3f}" for space in spaces),
+        "shifts": " ".join(shifts),
+        "contacts": " ".join("-" if n == p else "-/-" for _, n, p in FIVE_COLUMNS),
+        "pads": "rail", "rows": 1, "bare": "-",
+    }
+
+
+def build_five(layout, rules=RULES):
+    plan = FivePlan()
+    top = layout.create_cell(NAME)
+    cells = Assembly(layout, top)
+    draw = Drawing(layout, top)
+    cells.place("RowFrame", {"sites": plan.sites}, flatten=True)
+    cells.place("EulerPair", five_pair_parameters(plan), T.activ_inset, 0, flatten=True)
+    x, pins, levels = plan.x, plan.pins, plan.levels
+    gate = {name: x[name] for name, _, _ in FIVE_COLUMNS}
+
+    cont = rules["Cnt.a"]
+    half = rules["Gat.a"] / 2
+    pad = gate_pad(rules) / 2
+    metal = cont / 2 + rules["M1.c1"]
+    strap_half = rules["M1.a"] / 2
+    along = rules["V1.a"] / 2 + rules["V1.c1"]
+    across = rules["V1.a"] / 2 + rules["V1.c"]
+    np, pp, low, high = levels["np"], levels["pp"], levels["low"], levels["high"]
+    lower, upper = levels["bars"]
+    n_bottom, p_top = T.nact_bottom, T.pact_top
+
+    def poly(x0, y0, x1, y1):
+        draw.box(layers.GATPOLY, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+
+    def contact(cx, cy):
+        draw.square(layers.GATPOLY, cx, cy, 2 * pad)
+        draw.square(layers.CONT, cx, cy, cont)
+        draw.box(layers.METAL1, round(cx - metal, 3), round(cy - cont / 2, 3),
+                 round(cx + metal, 3), round(cy + cont / 2, 3))
+
+    def metal1(x0, y0, x1, y1):
+        draw.box(layers.METAL1, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+
+    def track(y, x0, x1):
+        metal1(x0, y - strap_half, x1, y + strap_half)
+
+    def via(vx, vy):
+        draw.square(layers.VIA1, vx, vy, rules["V1.a"])
+        metal1(vx - along, vy - across, vx + along, vy + across)
+
+    # Select crossings in the fields: the select steps from the upper bar to
+    # the lower one, its complement leaves the lower bar for a contact at the
+    # N Cont row, runs to the P Cont row on Metal2, and joins the upper bar
+    def field(select, complement):
+        down, cross, up = x[f"{complement}.down"], x[f"{select}.cross"], x[f"{complement}.up"]
+        poly(cross - half, lower[0], cross + half, upper[1])
+        # Poly filled between each pad and its bar, where a notch would be left
+        poly(down - pad, np, down + half, lower[1])
+        poly(up - half, upper[0], up + pad, pp)
+        contact(down, np)
+        contact(up, pp)
+        metal1(down - metal, np - across, cross + along, np + across)
+        metal1(cross - along, pp - across, up + metal, pp + across)
+        return down, cross, up
+
+    # S0 and S0_B
+    s0_down, s0_cross, s0_up = field("S0", "S0_B")
+    s0_b = gate["INV0"] + pad + rules["Gat.b"] + half
+    poly(gate["INV0"] - half, upper[0], s0_cross + half, upper[1])
+    poly(s0_cross - half, lower[0], gate["TG1"] + half, lower[1])
+    poly(s0_b - pad, lower[0], s0_down + half, lower[1])
+    poly(s0_up - half, upper[0], gate["TG1"] + half, upper[1])
+    contact(s0_b, low)
+    contact(gate["INV0"] - ASIDE["INV0"], high)
+
+    # S1 and S1_B
+    s1_down, s1_cross, s1_up = field("S1", "S1_B")
+    poly(gate["TG6"] - half, upper[0], s1_cross + half, upper[1])
+    poly(s1_cross - half, lower[0], gate["INV1"] + half, lower[1])
+    poly(gate["TG6"] - half, lower[0], s1_down + half, lower[1])
+    poly(s1_up - half, upper[0], x["S1_B"] + pad, upper[1])
+    contact(x["S1_B"], high)
+    contact(gate["INV1"] - ASIDE["INV1"], high)
+
+    # Buffer inputs
+    contact(gate["INV8"] - ASIDE["INV8"], low)
+    contact(gate["INV9"] - ASIDE["INV9"], low)
+
+    # Straps across the gap
+    for name in ("S0_B", "TREE_B", "X"):
+        metal1(x[name] - cont / 2, n_bottom, x[name] + cont / 2, p_top)
+
+    # Cont pads stretched to their track
+    for name in ("LOW", "LOW.1", "TREE", "TREE.7"):
+        metal1(x[name] - cont / 2, n_bottom, x[name] + cont / 2, low + strap_half)
+    for name in ("HIGH", "HIGH.3", "HIGH.7", "S1_B"):
+        metal1(x[name] - cont / 2, high - strap_half, x[name] + cont / 2, p_top)
+
+    # Tracks
+    track(high, pins["S0"] - along, gate["INV0"] - ASIDE["INV0"] + metal)
+    track(low, x["S0_B"] - cont / 2, s0_b + metal)
+    track(low, x["LOW"] - cont / 2, x["LOW.1"] + cont / 2)
+    track(high, x["HIGH"] - cont / 2, x["HIGH.7"] + cont / 2)
+    track(low, x["TREE"] - cont / 2, gate["INV8"] - ASIDE["INV8"] + metal)
+    track(high, gate["INV1"] - ASIDE["INV1"] - metal, pins["S1"] + along)
+    track(low, x["TREE_B"] - cont / 2, gate["INV9"] - ASIDE["INV9"] + metal)
+
+    # Lone Metal1 at the N Cont row, grown to M1.d between its neighbours
+    n_pad_top = np + cont / 2 + rules["M1.c1"]
+    for index, (name, left, right) in enumerate(plan.row):
+        if name not in NP_ISLANDS:
+            continue
+        room = (plan.row[index - 1][2] + rules["M1.b"], plan.row[index + 1][1] - rules["M1.b"])
+        start = max(room[0], min(left, room[1] - plan.island))
+        if start + plan.island > room[1] + 1e-9:
+            raise PCellError(f"{NAME}: the Metal1 of {name} at the N Cont row has no room for M1.d")
+        metal1(start, n_bottom, start + plan.island, n_pad_top)
+
+    # Metal2 columns
+    end = rules["V1.a"] / 2 + rules["Mn.c1"]
+    for name in FIVE_METAL2:
+        via(x[name], np)
+        via(x[name], pp)
+        draw.box(layers.METAL2, round(x[name] - T.pin_width / 2, 3), round(np - end, 3),
+                 round(x[name] + T.pin_width / 2, 3), round(pp + end, 3))
+
+    # Pins, the inputs and X from Cont row to Cont row, the selects on the upper track
+    for net in ("A0", "A1", "A2", "A3", "X"):
+        column = round((pins[net] - T.site_width / 2) / T.site_width)
+        via(pins[net], pp)
+        length = snap_up(pp + end - pin_strap(net, column, np).y0, 0.01)
+        cells.place("PinStrap", {"net": net, "column": column, "landing_y": np, "length": length},
+                    flatten=True)
+    for net in ("S0", "S1"):
+        column = round((pins[net] - T.site_width / 2) / T.site_width)
+        cells.place("PinStrap", {"net": net, "column": column, "landing_y": levels["high_via"]},
+                    flatten=True)
+    tidy_metal1(layout, top)
+    return cells.finish()
+
+
+SITES = FivePlan().sites if T.tracks == FIVE_TRACKS else SIX_SITES
