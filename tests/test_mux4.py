@@ -2,8 +2,12 @@
 # tests/test_mux4.py : tl_mux4_1 floor plan, Metal1 tidying and faults
 # ==============================================================================
 
+import json
+import os
 import shutil
 import subprocess
+import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -12,8 +16,9 @@ import pytest
 from tarn import layers
 from tarn.cells import mux4
 from tarn.drawing import dbu, new_layout
-from tarn.pcells import RULES, euler_pair
-from tarn.template import TEMPLATE
+from tarn.euler import read_network
+from tarn.pcells import RULES, PCellError, euler_pair
+from tarn.template import TEMPLATE, fix_template
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -117,3 +122,99 @@ def test_select_straps_are_separate_statements():
     source = (ROOT / "tarn" / "cells" / "mux4.py").read_text()
     assert source.count('strap(cells, "S0", *PIN_COLUMNS["S0"])') == 1
     assert source.count('strap(cells, "S1", *PIN_COLUMNS["S1"])') == 1
+
+
+# ------------------------------------------------------------------------------
+# Five tracks, for the height study
+# ------------------------------------------------------------------------------
+
+PROBE = ROOT / "tests" / "cases" / "mux4_five_probe.py"
+FIVE = fix_template(tracks=5)
+
+
+def probe(tmp_path, tracks):
+    # TEMPLATE is fixed at import, so another height needs its own process
+    environment = dict(os.environ, TARN_TRACKS=str(tracks), PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, str(PROBE), str(tmp_path)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def five(tmp_path_factory):
+    done = probe(tmp_path_factory.mktemp("five"), 5)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def schematic_devices():
+    return read_network(mux4.SCHEMATIC, mux4.NAME)
+
+
+def test_mux4_builds_at_five_tracks(five):
+    assert (five["tracks"], five["cell_height"]) == (5, pytest.approx(2.10))
+    assert five["width"] == pytest.approx(five["sites"] * FIVE.site_width)
+    # Narrower than the six-track cell's 28 sites, so the study's choice turns on it
+    assert five["sites"] < mux4.SIX_SITES
+
+
+def test_five_track_mux4_draws_the_devices_of_its_schematic(five):
+    devices = schematic_devices()
+    drawn = sorted((row, gate, pair, width) for row, gate, pair, width in five["devices"])
+    wanted = sorted((device.kind, device.gate, sorted((device.drain, device.source)), device.width)
+                    for device in devices)
+    assert drawn == wanted
+    # Every gate in the layout, at its schematic width and length
+    assert five["n_gates"] == [[0.30, 0.13]] * 10
+    assert five["p_gates"] == [[0.34, 0.13]] * 10
+
+
+def test_mux4_refuses_a_height_it_is_not_drawn_at(tmp_path):
+    done = probe(tmp_path, 7)
+    assert done.returncode != 0
+    assert "drawn at 5 and 6 tracks, not at 7" in done.stderr
+
+
+def test_five_track_plan_places_every_schematic_device():
+    mux4.check_five_devices(schematic_devices())
+
+
+def test_five_track_plan_names_a_device_the_schematic_lacks():
+    devices = [device for device in schematic_devices() if device.name != "XMP5"]
+    with pytest.raises(PCellError, match="draws a p device on gate S0_B"):
+        mux4.check_five_devices(devices)
+
+
+def test_five_track_plan_leaves_no_schematic_device_out():
+    devices = schematic_devices()
+    devices.append(replace(devices[0], name="XMN10"))
+    with pytest.raises(PCellError, match="places no XMN10"):
+        mux4.check_five_devices(devices)
+
+
+@pytest.mark.parametrize("width", [0.295, 0.305])
+def test_five_track_plan_refuses_a_device_of_another_width(width):
+    devices = schematic_devices()
+    devices[0] = replace(devices[0], width=width)
+    with pytest.raises(PCellError, match=f"places no XMN0 .*{width:g} um"):
+        mux4.check_five_devices(devices)
+
+
+def test_five_track_gap_holds_the_two_tracks():
+    levels = mux4.five_levels(FIVE)
+    assert (levels["low"], levels["high"], levels["high_via"]) == (0.85, 1.21, 1.225)
+    assert levels["bars"] == ((0.70, 0.83), (1.23, 1.36))
+
+
+@pytest.mark.parametrize("rise, message", [
+    (0.010, None),
+    (0.015, "Via1 on the upper track comes too close to the lower track"),
+    (0.025, "fewer than two Metal1 tracks"),
+])
+def test_five_track_gap_just_past_its_limits(rise, message):
+    # Raising the N band moves the lower track up toward the upper one
+    template = replace(FIVE, nact_bottom=round(FIVE.nact_bottom + rise, 3))
+    if message is None:
+        mux4.five_levels(template)
+    else:
+        with pytest.raises(PCellError, match=message):
+            mux4.five_levels(template)

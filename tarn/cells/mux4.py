@@ -3,11 +3,13 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
 from tarn import layers
 from tarn.drawing import Drawing
+from tarn.euler import read_network
 from tarn.library import Assembly
 from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
 from tarn.template import snap_up
@@ -17,6 +19,7 @@ NAME = "tl_mux4_1"
 SIX_TRACKS = 6
 FIVE_TRACKS = 5
 SIX_SITES = 28
+SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
 
 FUNCTION = {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}
 PINS = {"A0": "input", "A1": "input", "A2": "input", "A3": "input",
@@ -419,6 +422,34 @@ FIVE_NETS = (
     ("X", "X"),
 )
 
+def five_devices(columns=FIVE_COLUMNS, nets=FIVE_NETS):
+    """Drawn transistors as (row, gate, drain and source, width), one a column and row."""
+    found = []
+    for index, (_, n_gate, p_gate) in enumerate(columns):
+        for row, gate, width in (("n", n_gate, N_WIDTH), ("p", p_gate, P_WIDTH)):
+            side = 0 if row == "n" else 1
+            left = nets[index][side].split("|")[-1]
+            right = nets[index + 1][side].split("|")[0]
+            found.append((row, gate, frozenset((left, right)), width))
+    return found
+
+
+def check_five_devices(devices, drawn=None):
+    """The five-track floor plan must draw exactly the schematic's transistors."""
+    drawn = list(five_devices() if drawn is None else drawn)
+    for device in devices:
+        key = (device.kind, device.gate, frozenset((device.drain, device.source)), device.width)
+        if key not in drawn:
+            raise PCellError(f"{NAME}: the five-track floor plan places no {device.name} "
+                             f"({device.kind}, gate {device.gate}, {device.drain}/{device.source}, "
+                             f"{device.width:g} um)")
+        drawn.remove(key)
+    if drawn:
+        row, gate, pair, width = drawn[0]
+        raise PCellError(f"{NAME}: the five-track floor plan draws a {row} device on gate {gate} "
+                         f"({'/'.join(sorted(pair))}, {width:g} um) that the schematic lacks")
+
+
 # Cont columns and gates along the cell, left to right, each with the rule
 # distance from the one before: gate to Cont, Cont to Cont across a break,
 # the field's contact columns, and the strap beside an offset gate contact
@@ -656,6 +687,7 @@ def five_pair_parameters(plan, rules=RULES):
 
 
 def build_five(layout, rules=RULES):
+    check_five_devices(read_network(SCHEMATIC, NAME))
     plan = FivePlan()
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
