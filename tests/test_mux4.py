@@ -201,7 +201,8 @@ def test_five_track_plan_refuses_a_device_of_another_width(width):
 
 def test_five_track_gap_holds_the_two_tracks():
     levels = mux4.five_levels(FIVE)
-    assert (levels["low"], levels["high"], levels["high_via"]) == (0.85, 1.21, 1.225)
+    assert (levels["low"], levels["high"]) == (0.85, 1.21)
+    assert (levels["low_via"], levels["high_via"]) == (0.845, 1.225)
     assert levels["bars"] == ((0.70, 0.83), (1.23, 1.36))
 
 

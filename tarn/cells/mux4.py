@@ -396,8 +396,8 @@ def build(layout):
 # diffusion net that the N and P rows share crosses the gap on Metal2.
 FIVE_COLUMNS = (
     ("INV0", "S0", "S0"),
-    ("TG0", "S0_B", "S0"),
     ("TG2", "S0_B", "S0"),
+    ("TG0", "S0_B", "S0"),
     ("TG3", "S0", "S0_B"),
     ("TG1", "S0", "S0_B"),
     ("TG6", "S1_B", "S1"),
@@ -410,9 +410,9 @@ FIVE_COLUMNS = (
 # Diffusion nets at each boundary, n row then p row, a|b at a break
 FIVE_NETS = (
     ("VSS", "VDD"),
-    ("S0_B|A0", "S0_B|A0"),
+    ("S0_B|A2", "S0_B|A2"),
+    ("HIGH|A0", "HIGH|A0"),
     ("LOW|HIGH", "LOW|HIGH"),
-    ("A2|HIGH", "A2|HIGH"),
     ("A3|A1", "A3|A1"),
     ("LOW", "LOW"),
     ("TREE|TREE", "TREE|TREE"),
@@ -457,16 +457,16 @@ FIVE_ORDER = (
     ("VSS0", "edge"),
     ("INV0", "gate"),
     ("S0_B", "strap"),
+    ("A2", "break"),
+    ("TG2", "gate"),
+    ("HIGH", "gate"),
     ("A0", "break"),
     ("TG0", "gate"),
     ("LOW", "gate"),
-    ("HIGH", "break"),
-    ("TG2", "gate"),
-    ("A2", "gate"),
-    ("S0_B.down", "into"),
+    ("S0_B.down", "into_pad"),
     ("S0.cross", "descend"),
     ("S0_B.up", "climb"),
-    ("HIGH.3", "into"),
+    ("HIGH.3", "into_pad"),
     ("TG3", "gate"),
     ("A3", "gate"),
     ("A1", "break"),
@@ -474,7 +474,7 @@ FIVE_ORDER = (
     ("LOW.1", "gate"),
     ("TG6", "gate"),
     ("TREE", "gate"),
-    ("S1_B.down", "into"),
+    ("S1_B.down", "into_pad"),
     ("S1.cross", "descend"),
     ("S1_B.up", "climb"),
     ("TREE.7", "into"),
@@ -491,11 +491,12 @@ FIVE_ORDER = (
 )
 
 # Pins on Cont columns, with how far the pin may sit from its Cont (left,
-# right): a pin toward a gate must keep its Via1 pads clear of the Cont pads
-# on the far side of that gate
+# right). A pin toward a gate must keep its Via1 pads clear of the Cont pads
+# on the far side of that gate, and every pin keeps M1.b from the Metal1
+# before it at the Cont rows.
 FIVE_PINS = {
-    "A0": ("A0", -0.065, 0.04),
-    "A2": ("A2", -0.04, 0.2),
+    "A2": ("A2", -0.2, 0.04),
+    "A0": ("A0", -0.2, 0.04),
     "A3": ("A3", -0.04, 0.2),
     "A1": ("A1", -0.2, 0.04),
     "X":  ("X", -0.2, 0.2),
@@ -503,13 +504,21 @@ FIVE_PINS = {
 
 # Cont columns whose Metal1 at the N Cont row stands alone under a track, so
 # the tidying step must find room for it to grow to M1.d along the row
-NP_ISLANDS = ("A0", "HIGH", "A2", "HIGH.3", "A3", "A1", "HIGH.7", "S1_B")
+NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B")
+
+# Cont columns whose Metal1 at the N Cont row stands alone with the lower
+# track free above it, grown upward to M1.d instead
+NP_TALL = ("A2", "HIGH", "A0")
+
+# Metal2 columns moved left off their Cont, as far as the pin before them
+# allows, to make room for the next pin
+VIA_LEFT = ("HIGH",)
 FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
 
 # Gate contacts on a common gate sit this far left of the gate line, clear of
 # the strap on its right. INV8's contact at the lower track also keeps Gat.b
 # from INV1's at the upper one, so it moves less.
-ASIDE = {"INV0": 0.10, "INV1": 0.0, "INV8": 0.04, "INV9": 0.10}
+ASIDE = {"INV0": 0.135, "INV1": 0.0, "INV8": 0.04, "INV9": 0.10}
 
 
 class FivePlan:
@@ -531,12 +540,14 @@ class FivePlan:
             "beside": max(2 * metal + rules["M1.b"], 2 * pad + rules["Gat.b"],
                           pad + rules["Gat.b"] + rules["Gat.a"] / 2),
             "into": along + rules["M1.b"] + metal,
+            "into_pad": max(half_cont + rules["M1.b"] + metal,
+                            half_cont + rules["Cnt.c"] + max(rules["Gat.d"] + pad, rules["Cnt.e"] + half_cont)),
             "descend": pad + beside(below, rules["Gat.b"]) + rules["Gat.a"] / 2,
             "climb": pad + beside(above, rules["Gat.b"]) + rules["Gat.a"] / 2,
         }
         n_pad = rules["Cnt.c"] + rules["Cnt.a"] + rules["M1.c1"]
         island = snap_up(rules["M1.d"] / n_pad)
-        self.x, self.pins = {}, {}
+        self.x, self.pins, self.via = {}, {}, {}
         reference = previous = None
         row = []
         for name, step in FIVE_ORDER:
@@ -555,7 +566,8 @@ class FivePlan:
             pinned = [net for net, (element, _, _) in FIVE_PINS.items() if element == name]
             for net in pinned:
                 _, left, right = FIVE_PINS[net]
-                column = math.ceil((x + left) / template.site_width - 0.5 - 1e-9)
+                least = max(x + left, row[-1][2] + rules["M1.b"] + along) if row else x + left
+                column = math.ceil(least / template.site_width - 0.5 - 1e-9)
                 pin = template.column_x(column)
                 if pin > x + right + 1e-9:
                     x = round(pin - right, 3)
@@ -563,6 +575,11 @@ class FivePlan:
             self.x[name] = round(x, 3)
             reference = max([x] + [self.pins[net] for net in pinned])
             previous = name
+            if name in VIA_LEFT:
+                before = [pin for pin in self.pins.values() if pin < x]
+                self.via[name] = snap_up(max(row[-1][2] + rules["M1.b"] + along,
+                                             max(before) + template.pin_width + rules["Mn.b"],
+                                             x - half_cont - along))
             reach = self.row_metal(name, x, along, metal, half_cont)
             if reach:
                 row.append((name, *reach))
@@ -594,7 +611,7 @@ class FivePlan:
             return (x - metal, x + metal)
         pinned = [self.pins[net] for net, (element, _, _) in FIVE_PINS.items()
                   if element == name and net in self.pins]
-        centre = pinned[0] if pinned else x
+        centre = pinned[0] if pinned else self.via.get(name, x)
         if pinned or name in FIVE_METAL2:
             return (min(x - half_cont, centre - along), max(x + half_cont, centre + along))
         return (x - half_cont, x + half_cont)
@@ -623,23 +640,29 @@ def five_levels(template=T, rules=RULES):
     high = round(p_bottom - away, 3)
     across = rules["V1.a"] / 2 + rules["V1.c"]
     high_via = round(p_pad - rules["M1.b"] - across, 3)
+    low_via = round(high - rules["M1.a"] / 2 - rules["M1.b"] - across, 3)
     if high - low < rules["M1.a"] + rules["M1.b"] - 1e-9:
         raise PCellError(f"{NAME}: the gap holds fewer than two Metal1 tracks")
     if high_via - across < low + rules["M1.a"] / 2 + rules["M1.b"] - 1e-9:
         raise PCellError(f"{NAME}: a Via1 on the upper track comes too close to the lower track")
     lower = (round(n_top + rules["Gat.d"], 3), round(n_top + rules["Gat.d"] + rules["Gat.a"], 3))
     upper = (round(p_bottom - rules["Gat.d"] - rules["Gat.a"], 3), round(p_bottom - rules["Gat.d"], 3))
-    return {"np": np, "pp": pp, "low": low, "high": high, "high_via": high_via, "bars": (lower, upper)}
+    return {"np": np, "pp": pp, "low": low, "high": high, "low_via": low_via, "high_via": high_via,
+            "bars": (lower, upper)}
 
 
 # Cont columns at each boundary, one at a shared diffusion and two at a break
 FIVE_CONTS = (
-    ("VSS0",), ("S0_B", "A0"), ("LOW", "HIGH"), ("A2", "HIGH.3"), ("A3", "A1"), ("LOW.1",),
+    ("VSS0",), ("S0_B", "A2"), ("HIGH", "A0"), ("LOW", "HIGH.3"), ("A3", "A1"), ("LOW.1",),
     ("TREE", "TREE.7"), ("HIGH.7", "S1_B"), ("VSS1",), ("TREE_B", "VSS9"), ("X",),
 )
 
-# Nets that cross the gap on a Metal2 column, at their Cont or field column
-FIVE_METAL2 = ("LOW", "HIGH", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B")
+# Nets that cross the gap on a Metal2 column, at their Cont or field column.
+# Where a Cont pad is stretched to its track, the Via1 at that end sits on
+# the track, so that the Cont row beside a field holds only the Cont pad.
+FIVE_METAL2 = ("HIGH", "LOW", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B")
+N_STRETCHED = ("LOW", "LOW.1", "TREE", "TREE.7")
+P_STRETCHED = ("HIGH", "HIGH.3", "HIGH.7", "S1_B")
 
 
 def number(value):
@@ -770,9 +793,9 @@ def build_five(layout, rules=RULES):
         metal1(x[name] - cont / 2, n_bottom, x[name] + cont / 2, p_top)
 
     # Cont pads stretched to their track
-    for name in ("LOW", "LOW.1", "TREE", "TREE.7"):
+    for name in N_STRETCHED:
         metal1(x[name] - cont / 2, n_bottom, x[name] + cont / 2, low + strap_half)
-    for name in ("HIGH", "HIGH.3", "HIGH.7", "S1_B"):
+    for name in P_STRETCHED:
         metal1(x[name] - cont / 2, high - strap_half, x[name] + cont / 2, p_top)
 
     # Tracks
@@ -794,14 +817,23 @@ def build_five(layout, rules=RULES):
         if start + plan.island > room[1] + 1e-9:
             raise PCellError(f"{NAME}: the Metal1 of {name} at the N Cont row has no room for M1.d")
         metal1(start, n_bottom, start + plan.island, n_pad_top)
+    # and the others raised at their right edge, clear of S0_B's contact
+    rise = snap_up((rules["M1.d"] - 2 * along * (n_pad_top - n_bottom)) / cont)
+    for name in NP_TALL:
+        column = pins.get(name, plan.via.get(name, x[name]))
+        metal1(column - along, n_bottom, column + along, n_pad_top)
+        metal1(column + along - cont, n_pad_top - strap_half, column + along, n_pad_top + rise)
 
     # Metal2 columns
     end = rules["V1.a"] / 2 + rules["Mn.c1"]
     for name in FIVE_METAL2:
-        via(x[name], np)
-        via(x[name], pp)
-        draw.box(layers.METAL2, round(x[name] - T.pin_width / 2, 3), round(np - end, 3),
-                 round(x[name] + T.pin_width / 2, 3), round(pp + end, 3))
+        column = plan.via.get(name, x[name])
+        lowest = levels["low_via"] if name in N_STRETCHED else np
+        highest = levels["high_via"] if name in P_STRETCHED else pp
+        via(column, lowest)
+        via(column, highest)
+        draw.box(layers.METAL2, round(column - T.pin_width / 2, 3), round(lowest - end, 3),
+                 round(column + T.pin_width / 2, 3), round(highest + end, 3))
 
     # Pins, the inputs and X from Cont row to Cont row, the selects on the upper track
     for net in ("A0", "A1", "A2", "A3", "X"):
