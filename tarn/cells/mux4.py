@@ -415,11 +415,11 @@ FIVE_NETS = (
     ("LOW|HIGH", "LOW|HIGH"),
     ("A3|A1", "A3|A1"),
     ("LOW", "LOW"),
-    ("TREE|TREE", "TREE|TREE"),
-    ("HIGH|S1_B", "HIGH|S1_B"),
+    ("TREE|HIGH", "TREE|HIGH"),
+    ("TREE|S1_B", "TREE|S1_B"),
     ("VSS", "VDD"),
-    ("TREE_B|VSS", "TREE_B|VDD"),
-    ("X", "X"),
+    ("TREE_B|X", "TREE_B|X"),
+    ("VSS", "VDD"),
 )
 
 def five_devices(columns=FIVE_COLUMNS, nets=FIVE_NETS):
@@ -477,17 +477,17 @@ FIVE_ORDER = (
     ("S1_B.down", "into_pad"),
     ("S1.cross", "descend"),
     ("S1_B.up", "climb"),
-    ("TREE.7", "into"),
+    ("HIGH.7", "into_pad"),
     ("TG7", "gate"),
-    ("HIGH.7", "gate"),
+    ("TREE.7", "gate"),
     ("S1_B", "break"),
     ("INV1", "beside"),
     ("VSS1", "gate"),
     ("INV8", "gate"),
     ("TREE_B", "strap"),
-    ("VSS9", "break"),
+    ("X", "break"),
     ("INV9", "gate"),
-    ("X", "strap"),
+    ("VSS9", "gate"),
 )
 
 # Pins on Cont columns, with how far the pin may sit from its Cont (left,
@@ -499,12 +499,12 @@ FIVE_PINS = {
     "A0": ("A0", -0.2, 0.04),
     "A3": ("A3", -0.04, 0.2),
     "A1": ("A1", -0.2, 0.04),
-    "X":  ("X", -0.2, 0.2),
+    "X":  ("X", -0.2, 0.105),
 }
 
 # Cont columns whose Metal1 at the N Cont row stands alone under a track, so
 # the tidying step must find room for it to grow to M1.d along the row
-NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B")
+NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B", "X")
 
 # Cont columns whose Metal1 at the N Cont row stands alone with the lower
 # track free above it, grown upward to M1.d instead
@@ -518,7 +518,7 @@ FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
 # Gate contacts on a common gate sit this far left of the gate line, clear of
 # the strap on its right. INV8's contact at the lower track also keeps Gat.b
 # from INV1's at the upper one, so it moves less.
-ASIDE = {"INV0": 0.135, "INV1": 0.0, "INV8": 0.04, "INV9": 0.10}
+ASIDE = {"INV0": 0.135, "INV1": 0.0, "INV8": 0.04, "INV9": 0.0}
 
 
 class FivePlan:
@@ -553,12 +553,19 @@ class FivePlan:
         for name, step in FIVE_ORDER:
             if step == "edge":
                 x = template.activ_inset + rules["Cnt.c"] + half_cont
+            elif step == "beside":
+                x = snap_up(max(self.x["S1_B.contact"] + gaps["beside"],
+                                reference + half_cont + rules["M1.b"] + metal))
             elif step == "strap":
                 x = snap_up(reference + metal - ASIDE[previous] + rules["M1.b"] + rules["M1.a"] / 2)
             else:
                 x = snap_up(reference + gaps[step])
-            # Room for the Metal1 island of the Cont column before this one
+            # M1.b from the Metal1 before it at the N Cont row, and room for
+            # the Metal1 island of the Cont column before this one
             reach = self.row_metal(name, x, along, metal, half_cont)
+            if reach and row and not name.endswith(".cross"):
+                x = max(x, snap_up(row[-1][2] + rules["M1.b"] + (x - reach[0])))
+                reach = self.row_metal(name, x, along, metal, half_cont)
             if reach and len(row) >= 2 and row[-1][0] in NP_ISLANDS:
                 least = row[-2][2] + 2 * rules["M1.b"] + island + (x - reach[0])
                 x = max(x, snap_up(least))
@@ -573,8 +580,11 @@ class FivePlan:
                     x = round(pin - right, 3)
                 self.pins[net] = pin
             self.x[name] = round(x, 3)
-            reference = max([x] + [self.pins[net] for net in pinned])
+            reference = x
             previous = name
+            if name == "S1_B":
+                self.x["S1_B.contact"] = snap_up(max(x - half_cont - metal,
+                                                     self.x["TG7"] + pad + rules["Gat.b"] + rules["Gat.a"] / 2))
             if name in VIA_LEFT:
                 before = [pin for pin in self.pins.values() if pin < x]
                 self.via[name] = snap_up(max(row[-1][2] + rules["M1.b"] + along,
@@ -586,7 +596,8 @@ class FivePlan:
 
             # Select pins beside their inverters' gates
             if name == "INV1":
-                self.pins["S1"] = self.select_pin(self.x["S1_B"] + along + rules["M1.b"] + metal)
+                self.pins["S1"] = self.select_pin(self.x["S1_B"] + max(
+                    half_cont + rules["M1.b"] + along, template.pin_width + rules["Mn.b"]))
             if name == "TREE_B":
                 least = self.pins["S1"] + along + rules["M1.b"] + rules["M1.a"] / 2
                 if self.x[name] < least - 1e-9:
@@ -597,7 +608,7 @@ class FivePlan:
         self.island = island
 
         # Cell edge past the last Cont and the X pin
-        right = max(self.x["X"] + half_cont + rules["Cnt.c"] + template.activ_inset,
+        right = max(self.x["VSS9"] + half_cont + rules["Cnt.c"] + template.activ_inset,
                     self.pins["X"] + template.pin_width / 2 + template.metal2_inset,
                     self.pins["X"] + along + template.metal1_inset)
         self.sites = math.ceil(right / template.site_width - 1e-9)
@@ -612,7 +623,7 @@ class FivePlan:
         pinned = [self.pins[net] for net, (element, _, _) in FIVE_PINS.items()
                   if element == name and net in self.pins]
         centre = pinned[0] if pinned else self.via.get(name, x)
-        if pinned or name in FIVE_METAL2:
+        if (pinned or name in FIVE_METAL2) and name not in N_STRETCHED:
             return (min(x - half_cont, centre - along), max(x + half_cont, centre + along))
         return (x - half_cont, x + half_cont)
 
@@ -654,7 +665,7 @@ def five_levels(template=T, rules=RULES):
 # Cont columns at each boundary, one at a shared diffusion and two at a break
 FIVE_CONTS = (
     ("VSS0",), ("S0_B", "A2"), ("HIGH", "A0"), ("LOW", "HIGH.3"), ("A3", "A1"), ("LOW.1",),
-    ("TREE", "TREE.7"), ("HIGH.7", "S1_B"), ("VSS1",), ("TREE_B", "VSS9"), ("X",),
+    ("TREE", "HIGH.7"), ("TREE.7", "S1_B"), ("VSS1",), ("TREE_B", "X"), ("VSS9",),
 )
 
 # Nets that cross the gap on a Metal2 column, at their Cont or field column.
@@ -663,6 +674,7 @@ FIVE_CONTS = (
 FIVE_METAL2 = ("HIGH", "LOW", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B")
 N_STRETCHED = ("LOW", "LOW.1", "TREE", "TREE.7")
 P_STRETCHED = ("HIGH", "HIGH.3", "HIGH.7", "S1_B")
+HIGH_VIAS = ("HIGH", "HIGH.3", "HIGH.7")
 
 
 def number(value):
@@ -780,8 +792,8 @@ def build_five(layout, rules=RULES):
     poly(gate["TG6"] - half, upper[0], s1_cross + half, upper[1])
     poly(s1_cross - half, lower[0], gate["INV1"] + half, lower[1])
     poly(gate["TG6"] - half, lower[0], s1_down + half, lower[1])
-    poly(s1_up - half, upper[0], x["S1_B"] + pad, upper[1])
-    contact(x["S1_B"], high)
+    poly(s1_up - half, upper[0], x["S1_B.contact"] + pad, upper[1])
+    contact(x["S1_B.contact"], high)
     contact(gate["INV1"] - ASIDE["INV1"], high)
 
     # Buffer inputs
@@ -789,7 +801,7 @@ def build_five(layout, rules=RULES):
     contact(gate["INV9"] - ASIDE["INV9"], low)
 
     # Straps across the gap
-    for name in ("S0_B", "TREE_B", "X"):
+    for name in ("S0_B", "TREE_B"):
         metal1(x[name] - cont / 2, n_bottom, x[name] + cont / 2, p_top)
 
     # Cont pads stretched to their track
@@ -829,7 +841,7 @@ def build_five(layout, rules=RULES):
     for name in FIVE_METAL2:
         column = plan.via.get(name, x[name])
         lowest = levels["low_via"] if name in N_STRETCHED else np
-        highest = levels["high_via"] if name in P_STRETCHED else pp
+        highest = levels["high_via"] if name in HIGH_VIAS else pp
         via(column, lowest)
         via(column, highest)
         draw.box(layers.METAL2, round(column - T.pin_width / 2, 3), round(lowest - end, 3),
