@@ -153,8 +153,9 @@ def schematic_devices():
 def test_mux4_builds_at_five_tracks(five):
     assert (five["tracks"], five["cell_height"]) == (5, pytest.approx(2.10))
     assert five["width"] == pytest.approx(five["sites"] * FIVE.site_width)
-    # Narrower than the six-track cell's 28 sites, so the study's choice turns on it
-    assert five["sites"] < mux4.SIX_SITES
+    # 24 sites, against 28 at six tracks: 24.192 um2 against 33.8688 um2
+    assert (five["sites"], five["width"]) == (24, pytest.approx(11.52))
+    assert five["width"] * FIVE.height < mux4.SIX_SITES * TEMPLATE.site_width * TEMPLATE.height
 
 
 def test_five_track_mux4_draws_the_devices_of_its_schematic(five):

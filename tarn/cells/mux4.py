@@ -12,8 +12,7 @@ from tarn.drawing import Drawing
 from tarn.euler import read_network
 from tarn.library import Assembly
 from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
-from tarn.template import snap_up
-from tarn.template import TEMPLATE as T
+from tarn.template import TEMPLATE as T, snap_up
 
 NAME = "tl_mux4_1"
 SIX_TRACKS = 6
@@ -422,6 +421,7 @@ FIVE_NETS = (
     ("VSS", "VDD"),
 )
 
+
 def five_devices(columns=FIVE_COLUMNS, nets=FIVE_NETS):
     """Drawn transistors as (row, gate, drain and source, width), one a column and row."""
     found = []
@@ -450,9 +450,10 @@ def check_five_devices(devices, drawn=None):
                          f"({'/'.join(sorted(pair))}, {width:g} um) that the schematic lacks")
 
 
-# Cont columns and gates along the cell, left to right, each with the rule
-# distance from the one before: gate to Cont, Cont to Cont across a break,
-# the field's contact columns, and the strap beside an offset gate contact
+# Cont columns, gates and field columns along the cell, left to right, each
+# with the rule distance from the one before: gate to Cont, Cont to Cont
+# across a break, a strap beside a gate contact, and in a field the N row
+# contact, the select's step between the bars and the P row contact
 FIVE_ORDER = (
     ("VSS0", "edge"),
     ("INV0", "gate"),
@@ -503,7 +504,7 @@ FIVE_PINS = {
 }
 
 # Cont columns whose Metal1 at the N Cont row stands alone under a track, so
-# the tidying step must find room for it to grow to M1.d along the row
+# the plan leaves room for it to grow to M1.d along the row
 NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B", "X")
 
 # Cont columns whose Metal1 at the N Cont row stands alone with the lower
@@ -513,6 +514,7 @@ NP_TALL = ("A2", "HIGH", "A0")
 # Metal2 columns moved left off their Cont, as far as the pin before them
 # allows, to make room for the next pin
 VIA_LEFT = ("HIGH",)
+
 FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
 
 # Gate contacts on a common gate sit this far left of the gate line, clear of
@@ -539,7 +541,6 @@ class FivePlan:
             "break": rules["Cnt.a"] + 2 * rules["Cnt.c"] + rules["Act.b"],
             "beside": max(2 * metal + rules["M1.b"], 2 * pad + rules["Gat.b"],
                           pad + rules["Gat.b"] + rules["Gat.a"] / 2),
-            "into": along + rules["M1.b"] + metal,
             "into_pad": max(half_cont + rules["M1.b"] + metal,
                             half_cont + rules["Cnt.c"] + max(rules["Gat.d"] + pad, rules["Cnt.e"] + half_cont)),
             "descend": pad + beside(below, rules["Gat.b"]) + rules["Gat.a"] / 2,
