@@ -440,14 +440,16 @@ width and encloses the P Activ of its neighbour by more than NW.c.
 10. Height
 ==========
 
-Six tracks (2.52 um) is the working value. At five tracks with the 0.30 um
-rail no column kind leaves a free Metal1 track, while six tracks leave two for
-the common-gate column and one for the split-gate column with stacked
-contacts. The MUX4 and the latch need at least one free track for their
-internal nets, and Metal3 is not used inside cells.
+Six tracks (2.52 um) is the working value of the template. At five tracks
+with the 0.30 um rail no column kind leaves a free Metal1 track, while six
+tracks leave two for the common-gate column and one for the split-gate column
+with stacked contacts. Metal3 is not used inside cells, so at five tracks the
+MUX4 and the latch carry their select and clock nets in poly and keep the two
+Metal1 tracks of the gap for the nets between the columns.
 
 The height is confirmed by the MUX4 and the latch drawn at five tracks (split
-gates with side-by-side contacts) and at six tracks (stacked contacts).
+gates joined in poly, or with side-by-side contacts) and at six tracks
+(stacked contacts).
 ``make study`` builds both at both heights with ``TARN_TRACKS``, and
 ``python -m tarn.height build/study`` fixes the height that gives the smaller
 MUX4 area with two hit-points on every signal pin.
@@ -464,9 +466,23 @@ fingers in each row (N 0.26 and 0.24 um, P 0.30 and 0.40 um), which the lvs
 check merges before it compares sizes. The narrower N finger takes its Cont in
 the bands of its neighbours.
 
-The latch and the tap at both heights are listed in the next table. Area is
+At five tracks ``tl_mux4_1`` is drawn from the same schematic in 24 sites.
+The transmission gates of one select polarity share two poly bars in the gap,
+the N gates on the lower bar and the P gates on the upper one. S0 runs from
+its inverter's gate along the upper bar of the S0_B and S0 gates (A0 and A2)
+and the lower bar of the S0 and S0_B gates (A1 and A3). Between the two groups
+a diffusion break leaves a field, where S0 steps from the upper bar to the
+lower one in poly and S0_B leaves the lower bar through a gate Cont at the N
+Cont row, crosses on Metal2 to the P Cont row and joins the upper bar. S1 and
+S1_B cross the same way in a second field between the two second-level
+gates. Both Metal1 tracks stay free through the fields, the lower one for LOW
+and then TREE and the upper one for HIGH. Every diffusion net shared by the N
+and P rows crosses the gap on Metal2, and the pins A0 to A3 and X span both
+Cont rows. The devices keep their schematic widths (N 0.30 um, P 0.34 um).
+
+The cells at both heights are listed in the next table. Area is
 the cell boundary, as in the kit's LEF, and Drawn adds the rail halves beyond
-it. The hit-points are those of ``tarn/access.py``. Both heights of both cells
+it. The hit-points are those of ``tarn/access.py``. Every cell at both heights
 passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
 
 .. list-table::
@@ -479,21 +495,35 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - Width (um)
      - Area (um2)
      - Drawn (um2)
-     - Hit-points D, GATE, Q
+     - Hit-points
    * - ``tl_cfglat_1``
      - 5
      - 10
      - 4.80
      - 10.0800
      - 11.5200
-     - 4, 2, 4
+     - D 4, GATE 2, Q 4
    * - ``tl_cfglat_1``
      - 6
      - 12
      - 5.76
      - 14.5152
      - 16.2432
-     - 5, 3, 2
+     - D 5, GATE 3, Q 2
+   * - ``tl_mux4_1``
+     - 5
+     - 24
+     - 11.52
+     - 24.1920
+     - 27.6480
+     - A0 to A3 and X 4, S0 2, S1 2
+   * - ``tl_mux4_1``
+     - 6
+     - 28
+     - 13.44
+     - 33.8688
+     - 37.9008
+     - A0 to A3 and X 5, S0 2, S1 2
    * - ``tl_tap_1``
      - 5
      - 2
@@ -509,8 +539,13 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - 2.7072
      - no signal pins
 
-The MUX4 decides the height. Until it is drawn at both heights, six tracks
-stays the working value.
+The MUX4 decides the height, and the study chooses five tracks: 24.192 um2
+against 33.8688 um2, with at least two hit-points on every signal pin. The
+template stays fixed at six tracks until the library is moved, so
+``python -m tarn.height build/study`` reports the mismatch and exits with an
+error. The five-track MUX4 has internal Metal2 columns off the site grid and
+select nets in poly bars up to about 3 um long; neither is judged by the
+study, which runs no pex at either height.
 
 11. Rules
 =========
