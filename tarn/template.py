@@ -29,7 +29,7 @@ GRID = load_rules()["grid"]
 # The site is one Metal2 pitch wide, so that pins sit on the kit's columns
 TRACK_PITCH, SITE_WIDTH = read_kit_pitches()
 
-TRACKS       = 6
+TRACKS       = 5
 RAIL_LAYER   = "Metal1"
 RAIL_WIDTH   = 0.30
 
