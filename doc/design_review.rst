@@ -55,16 +55,21 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        cells.
      - high
      - The height study computes the common-gate gap and the split-gate gap
-       with stacked and with side-by-side gate contacts. The template is set
-       at six tracks (2.52 um) for now. The final height is the one that
+       with stacked and with side-by-side gate contacts, and draws the MUX4
+       and the latch at five and at six tracks. The height is the one that
        gives the smaller MUX4 area with two hit-points on every signal pin.
+       Five tracks (2.10 um) won, because the cells carry their select and
+       clock nets in poly and keep the gap's two Metal1 tracks for the nets
+       between the columns, so the finding's premise (no Metal1 track left)
+       did not make five tracks unroutable.
      - ``tests/test_template.py`` for the split-gate gap. The MUX4 and latch
        drawn at five and six tracks, with both areas in
        ``doc/template.rst``.
-     - Partly covered. The split-gate gap is covered by this build, and so
-       are the latch and the tap drawn at both heights (``make study``, with
-       ``tests/test_cfglat.py`` for the five-track build). ``tl_mux4_1`` is
-       drawn at six tracks in 28 sites. Open is the MUX4 at five tracks.
+     - Covered by this build. ``make study`` in CI builds the MUX4, the
+       latch and the tap at both heights, signs each height off with drc,
+       abutment, lvs and lef, counts the hit-points, and fails unless the
+       smaller MUX4 is at the template's height. The areas are in
+       ``doc/template.rst``, section 10.
    * - R2
      - With a 0.16 um rail the Metal1 stack puts the N Activ 0.26 um from the
        shared edge. The gate end cap (Gat.c, 0.18 um) then stops 0.08 um

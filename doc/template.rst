@@ -9,8 +9,8 @@ Row template
 1. Design
 =========
 
-Every tarn-lattice cell sits in one row template. The row is six Metal1 tracks
-high, 2.52 um at the kit's Metal1 pitch of 0.42 um, and a site is one Metal2
+Every tarn-lattice cell sits in one row template. The row is five Metal1 tracks
+high, 2.10 um at the kit's Metal1 pitch of 0.42 um, and a site is one Metal2
 pitch (0.48 um) wide. The VSS and VDD rails are 0.30 um of Metal1 centred on
 the bottom and top edges, and each is shared with the flipped row beyond it.
 The N devices sit above the VSS rail and the P devices below the VDD rail.
@@ -260,8 +260,8 @@ next table.
      - stated here, the tile's straps must be at most this far apart
    * - Row current j
      - 2 uA per um of row
-     - stated here, 2.4 uW per um of row at 1.20 V, about 0.95 uW per um2
-       over a 2.52 um row
+     - stated here, 2.4 uW per um of row at 1.20 V, about 1.14 uW per um2
+       over a 2.10 um row
    * - Metal1 sheet resistance R
      - 0.135 ohm per square
      - kit technology LEF of sg13g2_stdcell, RESISTANCE RPERSQ. The kit's
@@ -317,11 +317,11 @@ edge, the bottom of the cell. The N and P Activ widths are shared in the ratio
      - Value
      - Derivation
    * - ``tracks``
-     - 6
-     - working value, section 10
+     - 5
+     - chosen by the height study, section 10
    * - ``height``
-     - 2.52
-     - 6 x 0.42
+     - 2.10
+     - 5 x 0.42
    * - ``site_width``
      - 0.48
      - one Metal2 pitch
@@ -332,25 +332,25 @@ edge, the bottom of the cell. The N and P Activ widths are shared in the ratio
      - 0.33
      - rail/2 + M1.b + M1.c1 - Cnt.c
    * - ``nact_top``
-     - 0.83
-     - N Activ of 0.50
+     - 0.66
+     - N Activ of 0.33
    * - ``nwell_edge``
-     - 1.14
+     - 0.97
      - nact_top + NW.d
    * - ``pact_bottom``
-     - 1.45
+     - 1.28
      - nwell_edge + NW.c
    * - ``pact_top``
-     - 2.19
-     - height - 0.33, P Activ of 0.74
+     - 1.77
+     - height - 0.33, P Activ of 0.49
    * - ``psd_bottom``
-     - 1.14
+     - 0.97
      - midway between nact_top + pSD.j and pact_bottom - pSD.i
    * - ``psd_top``
-     - 2.52
+     - 2.10
      - top edge
    * - ``gate_contact_y``
-     - 1.14
+     - 0.97
      - midway between nact_top and pact_bottom
    * - ``activ_inset``
      - 0.105
@@ -371,29 +371,34 @@ edge, the bottom of the cell. The N and P Activ widths are shared in the ratio
      - 0.72
      - larger of 0.42 + Vn.a + 2 Vn.c1 (0.71) and Mn.d / Mn.a (0.72)
    * - ``free_tracks``
-     - 2
-     - common-gate column, 0.72 um of slack
+     - 0
+     - common-gate column, 0.30 um of slack
    * - ``split_free_tracks``
-     - 1
-     - split-gate column with stacked contacts, 0.42 um of slack
+     - 0
+     - split-gate column with stacked contacts, no slack
    * - ``split_nact_top``
-     - 0.71
-     - split-gate N Activ of 0.38
+     - 0.59
+     - split-gate N Activ of 0.26
    * - ``split_pact_bottom``
-     - 1.63
-     - split_nact_top + 0.92, split-gate P Activ of 0.56
+     - 1.51
+     - split_nact_top + 0.92, split-gate P Activ of 0.26
 
-The widest devices of each column kind at six tracks follow from these
-numbers. A common-gate column takes an N device of 0.50 um and a P device of
-0.74 um. A split-gate column with stacked contacts takes 0.38 um and 0.56 um.
+The widest devices of each column kind follow from these numbers. A
+common-gate column takes an N device of 0.33 um and a P device of 0.49 um, and
+a wider device is drawn as parallel fingers. A split-gate column with stacked
+contacts takes 0.26 um in both rows, so the cells cut split gates in the gap
+with one contact each or with side-by-side contacts instead. At six tracks,
+the study's other height, the same numbers give 0.50 um and 0.74 um, and
+0.38 um and 0.56 um.
 
 9. Implants at the edges and the tap
 =====================================
 
 The pSD band runs from ``psd_bottom`` to the top edge of every cell and joins
 the band of the flipped row over the VDD rail. It cannot stop short of the
-edge, because the P Activ ends at 2.19 um and pSD.i needs the pSD to reach
-0.30 um beyond the PFET gate, that is 2.49 um (SG13G2 Layout Rules, section
+edge, because the P Activ ends at 1.77 um and pSD.i needs the pSD to reach
+0.30 um beyond the PFET gate, that is 2.07 um, and the 0.06 um left to the
+band of the flipped row would break pSD.b (SG13G2 Layout Rules, section
 5.10). No Activ lies under the rails, since the cells carry no ties.
 
 The tap ``tl_tap_1`` is two sites (0.96 um) wide, which is 2.4 % of a row at
@@ -401,8 +406,9 @@ a 40 um tap pitch. Its NWell tie is N+ Activ and must keep pSD.d1 from every
 pSD, so it sits in a notch of the pSD band. The band of the neighbours is
 carried into the tap as two strips of pSD.a (0.31 um) at its sides, so that
 a neighbour's P+ Activ keeps pSD.c, and a tap at the end of a row keeps a
-strip of legal width. The tie is held NW.e inside the NWell and 0.24 um below
-the top edge, where the pSD of the flipped row begins. The substrate tie is P+
+strip of legal width. A bar of pSD.a along the top edge closes the notch, so
+that a flipped tap one site along leaves no pSD neck narrower than pSD.a
+across the shared edge, and the tie keeps pSD.d1 from that bar. The substrate tie is P+
 Activ on a pSD island below the NWell edge. The island keeps pSD.b to the
 strips and to the island of a tap beside it, and pSD.d to the N Activ of a
 neighbour. The numbers are given in the next table.
@@ -415,22 +421,26 @@ neighbour. The numbers are given in the next table.
      - Span (um)
      - Rule that binds
    * - pSD strips
-     - x 0 to 0.31 and 0.65 to 0.96, y 1.14 to 2.52
+     - x 0 to 0.31 and 0.65 to 0.96, y 0.97 to 2.10
      - pSD.a, pSD.c of the neighbour
+   * - pSD bar
+     - x 0.31 to 0.65, y 1.79 to 2.10
+     - pSD.a across the shared edge
    * - NWell tie Activ
-     - x 0.34 to 0.62, y 1.38 to 2.28
+     - x 0.34 to 0.62, y 1.21 to 1.76
      - pSD.d1, NW.e
    * - pSD island
-     - x 0.155 to 0.805, y 0.30 to 0.83
-     - pSD.b between taps and to the strips, pSD.d
+     - x 0.155 to 0.805, y 0.275 to 0.66
+     - pSD.k, pSD.b between taps and to the strips, pSD.d
    * - Substrate tie Activ
-     - x 0.185 to 0.775, y 0.33 to 0.80
+     - x 0.185 to 0.775, y 0.33 to 0.63
      - pSD.c1, NW.f
 
 At five tracks the pSD edge is at 0.97 um, and an island from 0.30 um to
 0.66 um would hold 0.234 um2, under pSD.k (0.25 um2). The island is then
-carried down towards the VSS edge until it holds pSD.k, to 0.275 um at five
-tracks. It may reach pSD.b / 2 (0.155 um) from the edge, where it still keeps
+carried down towards the VSS edge until it holds pSD.k, to 0.275 um, where it
+holds 0.2503 um2. At six tracks it runs from 0.30 um to 0.83 um. It may
+reach pSD.b / 2 (0.155 um) from the edge, where it still keeps
 pSD.b from the island of a tap in the flipped row, and a tap that needs more
 than that is refused. The tap stays two sites wide at both heights.
 
@@ -440,19 +450,23 @@ width and encloses the P Activ of its neighbour by more than NW.c.
 10. Height
 ==========
 
-Six tracks (2.52 um) is the working value of the template. At five tracks
-with the 0.30 um rail no column kind leaves a free Metal1 track, while six
-tracks leave two for the common-gate column and one for the split-gate column
-with stacked contacts. Metal3 is not used inside cells, so at five tracks the
-MUX4 and the latch carry their select and clock nets in poly and keep the two
-Metal1 tracks of the gap for the nets between the columns.
+The template is five tracks (2.10 um), the height that gives the smaller
+MUX4 with two hit-points on every signal pin. The MUX4 and the latch are drawn
+at five and at six tracks from the same schematics, and ``make study``, which
+``make check`` runs, builds both at both heights with ``TARN_TRACKS``, signs
+each height off with ``signoff run signoff/height.toml`` (drc, abutment, lvs
+and lef), counts the hit-points and runs ``python -m tarn.height
+build/study``. That command chooses the height of the smaller clean MUX4 whose
+latch is clean too, and fails if the choice is not the template's
+``TRACKS``.
 
-The height is confirmed by the MUX4 and the latch drawn at five tracks (split
-gates joined in poly, or with side-by-side contacts) and at six tracks
-(stacked contacts).
-``make study`` builds both at both heights with ``TARN_TRACKS``, and
-``python -m tarn.height build/study`` fixes the height that gives the smaller
-MUX4 area with two hit-points on every signal pin.
+The plan expected six tracks, because at five tracks with the 0.30 um rail no
+column kind leaves a free Metal1 track in the gap, while six tracks leave two
+for the common-gate column and one for the split-gate column with stacked
+contacts. Metal3 is not used inside cells. At five tracks the MUX4 and the
+latch instead carry their select and clock nets in poly and keep the two
+Metal1 tracks of the gap for the nets between the columns, and that made both
+cells narrower as well as lower.
 
 At five tracks ``tl_cfglat_1`` is drawn from the same schematic in another
 column order. The storage inverter sits at the left end, so that STORE_B
@@ -539,13 +553,14 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - 2.7072
      - no signal pins
 
-The MUX4 decides the height, and the study chooses five tracks: 24.192 um2
-against 33.8688 um2, with at least two hit-points on every signal pin. The
-template stays fixed at six tracks until the library is moved, so
-``python -m tarn.height build/study`` reports the mismatch and exits with an
-error. The five-track MUX4 has internal Metal2 columns off the site grid and
-select nets in poly bars up to about 3 um long; neither is judged by the
-study, which runs no pex at either height.
+The figures are those of ``make study`` at the merge of the five-track MUX4,
+before the library was moved. The MUX4 decides the height, and the study
+chooses five tracks: 24.192 um2 against 33.8688 um2, with at least two
+hit-points on every signal pin. ``tarn/template.py`` was then fixed at five
+tracks, and ``tl_inv_1`` and ``tl_tap_1`` were rebuilt from it. The
+five-track MUX4 has internal Metal2 columns off the site grid and select nets
+in poly bars up to about 3 um long. Neither is judged by the study, which runs
+no pex, and both stand in ``signoff/pending``.
 
 11. Rules
 =========

@@ -3,7 +3,7 @@
 tarn-lattice is a standard-cell library for the IHP SG13G2 process, made for
 eFPGA fabrics. A fabric is mostly configuration bits and routing multiplexers
 that are written once and then hold still, so the library spends its area on
-those cells. The cells are tapless and sit in a six-track row of 2.52 um,
+those cells. The cells are tapless and sit in a five-track row of 2.10 um,
 derived from the SG13G2 Layout Rules in `doc/template.rst`, instead of the
 kit's nine-track 3.78 um `sg13g2_stdcell` row. Signal pins are Metal2 bars on
 the 0.48 um site columns, and the rails are 0.30 um Metal1 centred on the
