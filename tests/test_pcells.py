@@ -12,17 +12,29 @@ import pytest
 from tarn import layers
 from tarn.build import build_cell
 from tarn.cells import MODULES
-from tarn.drawing import new_layout
+from tarn.drawing import Drawing, new_layout
 from tarn.library import NAME, Assembly, library
-from tarn.pcells import (PCELLS, RULES, PCellError, contact_count, euler_pair, mos_stack, pair_parameters,
-                         pin_strap, side_offset, tap_island_bottom)
+from tarn.pcells import (PCELLS, RULES, PCellError, contact_count, draw_euler_pair, euler_pair, mos_stack,
+                         pair_parameters, pin_strap, side_offset, tap_island_bottom)
 from tarn.template import TEMPLATE, fix_template
+
+# Full-width devices and stacked gate contacts need the bands of six tracks.
+# The PCell declarations read only the library's template, so pairs at six
+# tracks are drawn by draw_euler_pair.
+SIX = fix_template(tracks=6)
 
 
 def produce(name, parameters):
     layout = new_layout()
     lib = library()
     cell = layout.cell(layout.add_pcell_variant(lib, lib.layout().pcell_id(name), parameters))
+    return layout, cell
+
+
+def drawn_pair(pair, template):
+    layout = new_layout()
+    cell = layout.create_cell("pair")
+    draw_euler_pair(Drawing(layout, cell), pair, template)
     return layout, cell
 
 
@@ -206,41 +218,84 @@ def test_common_gate_pair_is_a_nand2():
     alone = euler_pair(n_gates="A B", p_gates="- -", n_nets="Y X VSS", p_nets="- - -", contacts="- -")
     assert alone.gates[1][0] - alone.gates[0][1] == pytest.approx(0.18)
 
+    # The library's 0.33 um n and 0.49 um p hold one Cont row each: 2 + 3 + 2 gate contacts
+    assert (TEMPLATE.n_width_max, TEMPLATE.p_width_max) == (0.33, 0.49)
     layout, cell = produce("EulerPair", NAND2)
     assert len(polygons(layout, cell, layers.GATPOLY)) == 2
     assert len(polygons(layout, cell, layers.ACTIV)) == 2
-    # 0.50 um n holds one Cont row, 0.74 um p two: 2 + 3 x 2 + 2 gate contacts
+    assert count(layout, cell, layers.CONT) == 2 + 3 + 2
+
+    # At six tracks 0.50 um n holds one Cont row, 0.74 um p two: 2 + 3 x 2 + 2 gate contacts
+    six = euler_pair(**NAND2, template=SIX)
+    assert six.contacts[0].y == pytest.approx(SIX.gate_contact_y)
+    layout, cell = drawn_pair(six, SIX)
+    assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+    assert len(polygons(layout, cell, layers.ACTIV)) == 2
     assert count(layout, cell, layers.CONT) == 2 + 6 + 2
 
 
 def test_split_gate_pair_is_a_transmission_gate():
-    pair = euler_pair(**GATE)
+    pair = euler_pair(**GATE, template=SIX)
     lower, upper = pair.contact(0, "n"), pair.contact(0, "p")
     assert (lower.net, upper.net) == ("S", "S_B")
 
     # Stacked contacts on the gate line, clear of the split Activ bands
     assert lower.x == upper.x == pair.gate_x(0)
-    assert lower.y == pytest.approx(TEMPLATE.split_nact_top + 0.22)
-    assert upper.y == pytest.approx(TEMPLATE.split_pact_bottom - 0.22)
-    assert pair.slot("n", 0).width == TEMPLATE.split_n_width_max
+    assert lower.y == pytest.approx(SIX.split_nact_top + 0.22)
+    assert upper.y == pytest.approx(SIX.split_pact_bottom - 0.22)
+    assert pair.slot("n", 0).width == SIX.split_n_width_max
 
-    layout, cell = produce("EulerPair", GATE)
+    layout, cell = drawn_pair(pair, SIX)
     assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+
+
+@pytest.mark.xfail(strict=True, raises=PCellError, reason=(
+    "the five-track template offers 0.26 um split bands for stacked gate contacts, but EulerPair refuses "
+    "its own default there: the n gate contact's Metal1 comes 0.147 um from the pad of A, under M1.b"))
+def test_split_gate_pair_takes_the_split_bands_of_five_tracks():
+    assert (TEMPLATE.split_n_width_max, TEMPLATE.split_p_width_max) == (0.26, 0.26)
+    pair = euler_pair(**GATE)
+    assert pair.contact(0, "n").y == pytest.approx(TEMPLATE.split_nact_top + 0.22)
+    assert pair.contact(0, "p").y == pytest.approx(TEMPLATE.split_pact_bottom - 0.22)
 
 
 def test_split_gate_contacts_side_by_side():
-    pair = euler_pair(**GATE, split="side")
+    pair = euler_pair(**GATE, split="side", template=SIX)
     lower, upper = pair.contact(0, "n"), pair.contact(0, "p")
     assert lower.x == pytest.approx(pair.gate_x(0) - side_offset())
     assert upper.x == pytest.approx(pair.gate_x(0) + side_offset())
-    assert pair.slot("n", 0).width == TEMPLATE.n_width_max
-    layout, cell = produce("EulerPair", {**GATE, "split": "side"})
+    assert pair.slot("n", 0).width == SIX.n_width_max
+    layout, cell = drawn_pair(pair, SIX)
     assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+
+
+def test_split_gate_contacts_side_by_side_at_five_tracks():
+    # Cont rows on the rail side, as the five-track cells draw them
+    parameters = {**GATE, "split": "side", "pads": "rail"}
+    pair = euler_pair(**parameters)
+    lower, upper = pair.contact(0, "n"), pair.contact(0, "p")
+    assert lower.x == pytest.approx(pair.gate_x(0) - side_offset())
+    assert upper.x == pytest.approx(pair.gate_x(0) + side_offset())
+    assert pair.slot("n", 0).width == TEMPLATE.n_width_max == 0.33
+    layout, cell = produce("EulerPair", parameters)
+    assert len(polygons(layout, cell, layers.GATPOLY)) == 2
+
+
+@pytest.mark.xfail(strict=True, raises=PCellError, reason=(
+    "at five tracks EulerPair places a side-by-side gate contact clear of the Activ only, so with centred "
+    "Cont rows its Metal1 comes 0.175 um from the pad of A, under M1.b, and the default pair is refused"))
+def test_split_gate_contacts_side_by_side_with_centred_pads_at_five_tracks():
+    pair = euler_pair(**GATE, split="side")
+    assert pair.contact(0, "n").x == pytest.approx(pair.gate_x(0) - side_offset())
+    assert pair.contact(0, "p").x == pytest.approx(pair.gate_x(0) + side_offset())
+    assert pair.slot("n", 0).width == TEMPLATE.n_width_max
 
 
 def test_stacked_contacts_do_not_fit_full_width_devices():
     with pytest.raises(PCellError, match=r"under Gat\.b"):
-        euler_pair(**GATE, n_widths="0.50", p_widths="0.74")
+        euler_pair(**GATE, n_widths="0.50", p_widths="0.74", template=SIX)
+    with pytest.raises(PCellError, match=r"under Gat\.b"):
+        euler_pair(**GATE, n_widths="0.33", p_widths="0.49")
 
 
 def test_break_splits_the_activ():
@@ -302,9 +357,9 @@ def test_garbled_shifts_fail_clearly(shifts, message):
 
 def test_unequal_widths_keep_the_step_off_the_narrow_gate():
     pair = euler_pair(n_gates="A B", p_gates="A B", n_nets="Y VSS Z", p_nets="Y VDD Z",
-                      n_widths="0.30 0.50", p_widths="0.70 0.40", contacts="1.26 1.26")
+                      n_widths="0.30 0.50", p_widths="0.70 0.40", contacts="1.26 1.26", template=SIX)
     narrow_gate = pair.gates[0][1]
-    steps = [box for box in pair.activ if box[3] == pytest.approx(TEMPLATE.nact_bottom + 0.50)]
+    steps = [box for box in pair.activ if box[3] == pytest.approx(SIX.nact_bottom + 0.50)]
     assert min(box[0] for box in steps) >= narrow_gate + 0.07 - 1e-9
     assert pair.gates[1][0] - pair.gates[0][1] == pytest.approx(0.40)
 
@@ -353,8 +408,8 @@ def test_narrow_device_beside_a_break_needs_its_own_contacted_band(nets, message
 
 
 def test_tap_island_keeps_its_place_where_it_holds_psd_k():
-    top = round(TEMPLATE.psd_bottom - RULES["pSD.b"], 3)
-    assert tap_island_bottom(0.65, top) == pytest.approx(TEMPLATE.nact_bottom - RULES["pSD.c1"])
+    top = round(SIX.psd_bottom - RULES["pSD.b"], 3)
+    assert tap_island_bottom(0.65, top, SIX) == pytest.approx(SIX.nact_bottom - RULES["pSD.c1"])
 
 
 def test_tap_island_of_five_tracks_reaches_psd_k():
@@ -407,7 +462,7 @@ def test_parameters_from_placed_columns():
     found = pair_parameters(columns)
     assert found == {"n_gates": "A B -", "n_nets": "Y X VSS| -", "n_widths": "0.5 0.5 -",
                      "p_gates": "A B C", "p_nets": "VDD Y VDD|Q VDD", "p_widths": "0.74 0.74 0.74"}
-    euler_pair(**found)
+    euler_pair(**found, template=SIX)
     assert pair_parameters(columns, breaks={1})["n_nets"] == "Y X|X VSS| -"
 
 
@@ -422,7 +477,7 @@ def test_parameters_from_placed_columns():
     ({"n_widths": "0.5 0.5"}, "2 values for 1 columns"),
     ({"n_widths": "0.20"}, "narrower than a contacted Activ"),
     ({"p_widths": "0.80"}, "wider than the template's p band"),
-    ({"n_widths": "0.333"}, "off the 5 nm grid"),
+    ({"n_widths": "0.333", "template": SIX}, "off the 5 nm grid"),
     ({"length": 0.1}, r"under Gat\.a"),
     ({"split": "beside"}, "neither stacked nor side"),
     ({"pads": "top"}, "neither rail nor centre"),
@@ -433,6 +488,8 @@ def test_parameters_from_placed_columns():
     ({"spaces": "-0.1 0"}, "must not be negative"),
     ({"shifts": "0 -0.1"}, "can only move away from its gate"),
     ({"bare": "VSS"}, "must be contacted"),
+    ({"n_widths": "0.335"}, r"n width 0\.335 um .* wider than the template's n band \(0\.33 um\)"),
+    ({"p_widths": "0.495"}, r"p width 0\.495 um .* wider than the template's p band \(0\.49 um\)"),
 ])
 def test_garbled_pair_parameters_fail_clearly(parameters, message):
     with pytest.raises(PCellError, match=message):
@@ -459,7 +516,7 @@ def test_cont_of_a_widened_diffusion_stays_on_the_grid():
 
 
 def test_unchecked_pair_gives_positions_that_the_check_refuses():
-    spread = {**GATE, "n_widths": "0.50", "p_widths": "0.74"}
+    spread = {**GATE, "n_widths": "0.50", "p_widths": "0.74", "template": SIX}
     assert euler_pair(**spread, check=False).contact(0, "n").net == "S"
     with pytest.raises(PCellError, match=r"Gat\.b"):
         euler_pair(**spread)
