@@ -77,8 +77,8 @@ def test_unknown_column_is_refused():
 
 def test_six_tracks_is_the_least_with_a_free_track():
     rows = [study_row(DIGITAL, RAIL_WIDTH, column) for column in (COMMON, STACKED)]
-    assert max(row.free_at for row in rows) == TRACKS
-    assert all(row.free == 0 for row in rows if row.tracks == TRACKS - 1)
+    assert max(row.free_at for row in rows) == 6
+    assert [(row.tracks, row.free) for row in rows] == [(5, 0), (5, 0)]
 
 
 # ------------------------------------------------------------------------------
@@ -241,17 +241,35 @@ def test_study_rules_are_the_kits():
 # ------------------------------------------------------------------------------
 
 def test_fixed_template_numbers():
+    # 2.10 um less two 0.33 um rail sides and the 0.62 um gap leaves 0.82 um,
+    # which 1 : 1.5 splits into 0.33 um N and 0.49 um P
+    expected = dict(tracks=5, track_pitch=0.42, height=2.10, site_width=0.48, rail_layer="Metal1",
+                    rail_width=0.30, nact_bottom=0.33, nact_top=0.66, nwell_edge=0.97,
+                    pact_bottom=1.28, pact_top=1.77, psd_bottom=0.97, psd_top=2.10,
+                    gate_contact_y=0.97, activ_inset=0.105, poly_inset=0.09, metal1_inset=0.09,
+                    metal2_inset=0.105, pin_width=0.20, pin_length=0.72,
+                    free_tracks=0, split_free_tracks=0, split_nact_top=0.59, split_pact_bottom=1.51)
+    for name, value in expected.items():
+        assert getattr(TEMPLATE, name) == value, name
+    assert (TEMPLATE.n_width_max, TEMPLATE.p_width_max) == (0.33, 0.49)
+    assert (TEMPLATE.split_n_width_max, TEMPLATE.split_p_width_max) == (0.26, 0.26)
+    assert fix_template(DIGITAL) == TEMPLATE
+
+
+def test_six_track_template_numbers():
+    # The height study still builds the six-track MUX4 and latch on these
     expected = dict(tracks=6, track_pitch=0.42, height=2.52, site_width=0.48, rail_layer="Metal1",
                     rail_width=0.30, nact_bottom=0.33, nact_top=0.83, nwell_edge=1.14,
                     pact_bottom=1.45, pact_top=2.19, psd_bottom=1.14, psd_top=2.52,
                     gate_contact_y=1.14, activ_inset=0.105, poly_inset=0.09, metal1_inset=0.09,
                     metal2_inset=0.105, pin_width=0.20, pin_length=0.72,
                     free_tracks=2, split_free_tracks=1, split_nact_top=0.71, split_pact_bottom=1.63)
+    six = fix_template(DIGITAL, tracks=6)
     for name, value in expected.items():
-        assert getattr(TEMPLATE, name) == value, name
-    assert (TEMPLATE.n_width_max, TEMPLATE.p_width_max) == (0.50, 0.74)
-    assert (TEMPLATE.split_n_width_max, TEMPLATE.split_p_width_max) == (0.38, 0.56)
-    assert fix_template(DIGITAL) == TEMPLATE
+        assert getattr(six, name) == value, name
+    assert (six.n_width_max, six.p_width_max) == (0.50, 0.74)
+    assert (six.split_n_width_max, six.split_p_width_max) == (0.38, 0.56)
+    assert fix_template(tracks=6) == six
 
 
 def test_template_agrees_with_the_study():
