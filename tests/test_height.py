@@ -7,7 +7,9 @@ import re
 
 import pytest
 
-from tarn.height import CELLS, CHECKS, StudyError, decide, main, read_drawing
+from tarn import height
+from tarn.height import CELLS, CHECKS, HEIGHTS, StudyError, decide, main, read_drawing
+from tarn.template import TRACKS
 
 PINS = {"tl_cfglat_1": ("D", "GATE", "Q"), "tl_mux4_1": ("A0", "A1", "A2", "A3", "S0", "S1", "X")}
 
@@ -167,18 +169,47 @@ def test_lef_without_size(tmp_path):
 # Command
 # ------------------------------------------------------------------------------
 
+# MUX4 widths at five and six tracks that make each height win, the line that
+# announces it, and the table row of the height that loses
+WINNERS = {
+    5: ((9.0, 12.0), "height: 5 tracks (2.10 um), by the smaller tl_mux4_1",
+        r"^tl_mux4_1 +6 +12\.00 +30\.2400 +33\.8400  clean$"),
+    6: ((14.4, 9.6), "height: 6 tracks (2.52 um), by the smaller tl_mux4_1",
+        r"^tl_mux4_1 +5 +14\.40 +30\.2400 +34\.5600  clean$"),
+}
+
+
+def other_height():
+    assert TRACKS in HEIGHTS, f"the library's {TRACKS} tracks are not a height of the study"
+    return next(tracks for tracks in HEIGHTS if tracks != TRACKS)
+
+
 def test_command_fails_when_the_study_disagrees_with_the_template(tmp_path, capsys):
-    study(tmp_path, 9.0, 12.0)
+    other = other_height()
+    study(tmp_path, *WINNERS[other][0])
     assert main([str(tmp_path)]) == 1
-    assert "the study chooses 5 tracks but the template is fixed at 6" in capsys.readouterr().err
+    assert f"the study chooses {other} tracks but the template is fixed at {TRACKS}" in capsys.readouterr().err
 
 
 def test_command_prints_the_table(tmp_path, capsys):
-    study(tmp_path, 14.4, 9.6)
+    widths, chosen, loser = WINNERS[TRACKS]
+    study(tmp_path, *widths)
     assert main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "height: 6 tracks (2.52 um), by the smaller tl_mux4_1" in out
-    assert re.search(r"^tl_mux4_1 +5 +14\.40 +30\.2400 +34\.5600  clean$", out, re.M)
+    assert chosen in out
+    assert re.search(loser, out, re.M)
+
+
+@pytest.mark.parametrize("fixed", HEIGHTS)
+def test_command_holds_the_template_of_either_height(tmp_path, capsys, monkeypatch, fixed):
+    monkeypatch.setattr(height, "TRACKS", fixed)
+    for tracks in HEIGHTS:
+        study(tmp_path / str(tracks), *WINNERS[tracks][0])
+        assert main([str(tmp_path / str(tracks))]) == (0 if tracks == fixed else 1)
+        captured = capsys.readouterr()
+        assert WINNERS[tracks][1] in captured.out
+        disagrees = f"the study chooses {tracks} tracks but the template is fixed at {fixed}"
+        assert (disagrees in captured.err) == (tracks != fixed)
 
 
 def test_command_fails_on_a_missing_folder(tmp_path, capsys):
