@@ -181,7 +181,11 @@ takes the power grid's Via1 landing of section 7.
 The table gives three results. First, with the 0.30 um rail inside DigiBnd the
 common-gate column needs 1.80 um and the split-gate column with stacked
 contacts 2.10 um. Both fit five tracks, but neither leaves a free Metal1 track
-there, and six tracks leave two and one. Second, the 0.16 um rail reaches four
+there, and six tracks leave two and one. The stacked gap counts poly and Activ
+rules only. At five tracks the Metal1 over a stacked gate contact comes
+0.147 um from the source and drain pads, under M1.b, so the EulerPair PCell
+refuses stacked contacts there and the five-track cells use one contact a
+split column or side-by-side contacts. Second, the 0.16 um rail reaches four
 tracks for the common-gate column, with no free track and no Via1 landing.
 Third, only the 0.30 um rail takes the Via1 landing, and a rail of 0.16 or
 0.20 um would need follow-pins in the tile wider than the cells' rails.
