@@ -58,13 +58,20 @@ def fake_tool(tmp_path, body):
 # ------------------------------------------------------------------------------
 
 def test_inverter_by_hand(tmp_path, capsys):
-    # tl_inv_1 is placed at x 0.96 um on a core whose origin is (0, 0), so
-    # its column centres sit on the Metal2 tracks at 0.24 + 0.48 k um. Pin A
-    # (x 0.14 to 0.34) is centred on column 0 at 0.24 um and pin Y (x 1.10 to
-    # 1.30) on column 2 at 1.20 um. Both run from y 0.69 to 1.41 um, and the
-    # Metal3 tracks at 0.42 k um inside that span are 0.84 um (k = 2) and
-    # 1.26 um (k = 3), because 0.42 lies below 0.69 and 1.68 above 1.41.
-    # Each pin therefore has two hit-points and passes.
+    # tl_inv_1 is four sites (1.92 um) wide and one five-track row (2.10 um)
+    # high. It is placed at x 0.96 um, two sites into a row whose origin is
+    # (0, 0), so its column centres sit on the Metal2 tracks at 0.24 + 0.48 k
+    # um. Pin A (x 0.14 to 0.34) is centred on column 0 at 0.24 um and pin Y
+    # (x 1.10 to 1.30) on column 2 at 1.20 um. Both run from y 0.69 to 1.41 um.
+    # The row holds the Metal3 tracks at 0.42 k um for k = 0 to 5, and those
+    # inside that span are 0.84 um (k = 2) and 1.26 um (k = 3), because 0.42
+    # lies below 0.69 and 1.68 above 1.41. Each pin therefore has two
+    # hit-points and passes.
+    text = (LEF / "tl_inv_1.lef").read_text()
+    assert "  SIZE 1.92 BY 2.1 ;\n" in text
+    assert "RECT 0.14 0.69 0.34 1.41 ;" in text
+    assert "RECT 1.1 0.69 1.3 1.41 ;" in text
+
     status, rows, error = run(tmp_path, capsys, ["tl_inv_1"], folder=LEF)
     assert status == 0, error
     assert rows == [["tl_inv_1", "A", "2", "pass"], ["tl_inv_1", "Y", "2", "pass"]]
@@ -153,6 +160,22 @@ def test_failing_cell_in_either_order(tmp_path, capsys, cells):
     status, rows, _ = run(tmp_path, capsys, cells)
     assert status == 1
     assert {row[0] for row in rows} == set(cells)
+
+
+# ------------------------------------------------------------------------------
+# Cell height against the site
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("height", ["2.52", "2.105", "2.095"])
+def test_cell_off_the_site_height(tmp_path, capsys, height):
+    # the six-track height, and 5 nm either side of the five-track site
+    folder = lef_folder(tmp_path)
+    text = (CASES / "access_full_1.lef").read_text()
+    assert "  SIZE 0.96 BY 2.1 ;\n" in text
+    (folder / "access_full_1.lef").write_text(text.replace("SIZE 0.96 BY 2.1 ;", f"SIZE 0.96 BY {height} ;"))
+    status, rows, error = run(tmp_path, capsys, ["access_full_1"], folder=folder)
+    expect_failure(status, rows, error, "access_full_1",
+                   f"access_full_1 is {height} um high, not the site height of 2.1 um")
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ MACRO access_column_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN access_column_1 0 0 ;
-  SIZE 1.44 BY 2.52 ;
+  SIZE 1.44 BY 2.1 ;
   SYMMETRY X Y ;
   SITE TarnSite ;
   PIN A
@@ -27,7 +27,7 @@ MACRO access_column_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.37 1.44 2.67 ;
+        RECT 0 1.95 1.44 2.25 ;
     END
   END VDD
   PIN VSS

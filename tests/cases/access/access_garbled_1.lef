@@ -10,7 +10,7 @@ MACRO access_garbled_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN access_garbled_1 0 0 ;
-  SIZE 0.96 BY 2.52 ;
+  SIZE 0.96 BY 2.1 ;
   SYMMETRY X Y ;
   SITE TarnSite ;
   PIN A
@@ -35,7 +35,7 @@ MACRO access_garbled_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.37 0.96 2.67 ;
+        RECT 0 1.95 0.96 2.25 ;
     END
   END VDD
   PIN VSS
