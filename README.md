@@ -21,33 +21,33 @@ cell for comparison.
 
 | Cell | Function | Devices (W/L, um) | Sites | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
-| `tl_inv_1` | Y = !A | N 0.50/0.13, P 0.74/0.13 | 3 | 3.6288 | `sg13g2_inv_1` | 5.4432 |
-| `tl_mux4_1` | X = A[S1 S0] | every device N 0.30/0.13 or P 0.34/0.13 | 28 | 33.8688 | `sg13g2_mux4_1` | 38.1024 |
-| `tl_tap_1` | NWell and substrate ties | none | 2 | 2.4192 | none | |
-| `tl_cfglat_1` | latch, Q follows D while GATE is high | N and P 0.30/0.13, Q buffer N 0.50/0.13 and P 0.70/0.13 | 12 | 14.5152 | `sg13g2_dlhq_1` | 30.8448 |
+| `tl_inv_1` | Y = !A | N 0.50/0.13 and P 0.74/0.13, each as two parallel fingers | 4 | 4.0320 | `sg13g2_inv_1` | 5.4432 |
+| `tl_mux4_1` | X = A[S1 S0] | every device N 0.30/0.13 or P 0.34/0.13 | 24 | 24.1920 | `sg13g2_mux4_1` | 38.1024 |
+| `tl_tap_1` | NWell and substrate ties | none | 2 | 2.0160 | none | |
+| `tl_cfglat_1` | latch, Q follows D while GATE is high | N and P 0.30/0.13, Q buffer N 0.50/0.13 and P 0.70/0.13, each as two parallel fingers | 10 | 10.0800 | `sg13g2_dlhq_1` | 30.8448 |
 
 Areas are those of the cell boundary, as in the kit's LEF. The specification
-row `inv_1_area` is judged by `signoff` on the bounding box of every drawn
-shape, which includes the halves of the rails beyond the boundary, and gives
-4.0608 um2 for `tl_inv_1`, 16.2432 um2 for `tl_cfglat_1` and 37.9008 um2
-(28 sites by 2.82 um) for `tl_mux4_1` in `signoff run signoff/tarn.toml`.
+rows such as `inv_1_area` are judged by `signoff` on the bounding box of every
+drawn shape, which includes the halves of the rails beyond the boundary
+(width by 2.40 um): 4.608 um2 for `tl_inv_1`, 11.52 um2 for `tl_cfglat_1` and
+27.648 um2 for `tl_mux4_1`.
 
 `tl_cfglat_1` is a static latch: a transmission gate writes the storage node
 while GATE is high, and a clocked inverter closes the loop while GATE is low.
 Q is buffered, so its load never reaches the stored bit. The bench
 `benches/cfglat_retention.sp` writes a 1 and a 0 and holds each for 1 ms
 while D toggles at 1 MHz. Its figure `droop_pct`, the larger excursion of Q
-from its rail in percent of VDD, came to 0.068 at tt and 0.101 at ss in the
-`signoff run signoff/tarn.toml` of `make check` (limit 10).
+from its rail in percent of VDD, is held to 10 % by the specification row
+`cfglat_retention` at tt and ss.
 
 `tl_mux4_1` is a two-level transmission-gate tree with its own select
-inverters and a non-inverting output buffer, 20 devices. Its devices are
-narrower than the template's split-gate bands, so that three Metal1 tracks
-fit in the N to P gap. Gate nets run on two poly rows beside the Activ and
-reach the tracks through Cont, and Metal1 risers or Metal2 columns link the
-N and P diffusions of a net. The pins A0 to A3 and X are Metal2 bars that run
-from the N pad to the P pad of their column (0.27 to 2.165 um), and S0 and S1
-are 0.72 um bars.
+inverters and a non-inverting output buffer, 20 devices. The transmission
+gates of one select polarity share two poly bars in the N to P gap, and the
+selects cross between the bars in two fields left by diffusion breaks, so the
+gap's two Metal1 tracks stay free for the nets between the columns. Every
+diffusion net shared by the N and P rows crosses the gap on Metal2. The pins
+A0 to A3 and X are Metal2 bars that span both Cont rows, and S0 and S1 are
+0.72 um bars.
 
 The rest of the plan (flip-flop, MUX2, tri-state buffer, buffer, tie cells,
 filler and the switch-box tile) is not built yet and stands in
