@@ -722,6 +722,12 @@ def five_pair_parameters(plan, rules=RULES):
     }
 
 
+def select_strap(cells, net, x, levels):
+    """Select pin bar on the site column at x, landed on the upper track's Via1."""
+    column = round((x - T.site_width / 2) / T.site_width)
+    cells.place("PinStrap", {"net": net, "column": column, "landing_y": levels["high_via"]}, flatten=True)
+
+
 def build_five(layout, rules=RULES):
     check_five_devices(read_network(SCHEMATIC, NAME))
     plan = FivePlan()
@@ -855,10 +861,8 @@ def build_five(layout, rules=RULES):
         length = snap_up(pp + end - pin_strap(net, column, np).y0, 0.01)
         cells.place("PinStrap", {"net": net, "column": column, "landing_y": np, "length": length},
                     flatten=True)
-    for net in ("S0", "S1"):
-        column = round((pins[net] - T.site_width / 2) / T.site_width)
-        cells.place("PinStrap", {"net": net, "column": column, "landing_y": levels["high_via"]},
-                    flatten=True)
+    select_strap(cells, "S0", pins["S0"], levels)
+    select_strap(cells, "S1", pins["S1"], levels)
     tidy_metal1(layout, top)
     return cells.finish()
 
