@@ -53,17 +53,35 @@ def test_every_gate_and_cont_sits_on_a_site_column():
 
 
 def test_columns_fill_the_cell_and_name_every_pin():
-    assert len(mux4.COLUMNS) == mux4.SITES
+    # Six tracks, one floor plan entry a site
+    assert len(mux4.COLUMNS) == mux4.SIX_SITES
     assert set(mux4.PIN_COLUMNS) == set(mux4.PINS)
     for net, (column, *_) in mux4.PIN_COLUMNS.items():
-        assert 0 <= column < mux4.SITES, net
+        assert 0 <= column < mux4.SIX_SITES, net
+
+    # Five tracks, the library's: every pin on a site column inside the cell
+    plan = mux4.FivePlan(FIVE)
+    assert plan.sites == mux4.SITES == 24
+    assert set(plan.pins) == set(mux4.PINS)
+    for net, x in plan.pins.items():
+        column = (x - FIVE.site_width / 2) / FIVE.site_width
+        assert column == pytest.approx(round(column)) and 0 <= round(column) < plan.sites, net
 
 
-def test_the_cell_fits_the_kit_area_on_the_bounding_box():
-    # Rails reach half their width beyond the boundary: 28 x 0.48 x 2.82 = 37.9008 um2
-    width = mux4.SITES * TEMPLATE.site_width
-    assert width * (TEMPLATE.height + TEMPLATE.rail_width) == pytest.approx(37.9008)
-    assert width * (TEMPLATE.height + TEMPLATE.rail_width) <= 38.1024
+@pytest.mark.parametrize("template, sites, area", [
+    (fix_template(tracks=5), 24, 27.648),      # 24 x 0.48 x 2.40, the library's
+    (fix_template(tracks=6), 28, 37.9008),     # 28 x 0.48 x 2.82
+])
+def test_the_cell_fits_the_kit_area_on_the_bounding_box(template, sites, area):
+    # Rails reach half their width beyond the boundary
+    width = sites * template.site_width
+    assert width * (template.height + template.rail_width) == pytest.approx(area)
+    assert width * (template.height + template.rail_width) <= 38.1024
+
+
+def test_the_library_draws_the_five_track_cell():
+    assert TEMPLATE.tracks == mux4.FIVE_TRACKS
+    assert mux4.SITES == mux4.FivePlan(TEMPLATE).sites == 24
 
 
 # ------------------------------------------------------------------------------
@@ -122,6 +140,65 @@ def test_select_straps_are_separate_statements():
     source = (ROOT / "tarn" / "cells" / "mux4.py").read_text()
     assert source.count('strap(cells, "S0", *PIN_COLUMNS["S0"])') == 1
     assert source.count('strap(cells, "S1", *PIN_COLUMNS["S1"])') == 1
+    assert source.count('select_strap(cells, "S0", pins["S0"], levels)') == 1
+    assert source.count('select_strap(cells, "S1", pins["S1"], levels)') == 1
+
+
+def planted(folder, patch=None):
+    """tl_mux4_1 built at five tracks from a copy of the sources, with a fault patch if given.
+
+    Gives each layer's merged region and the labels of each text layer.
+    """
+    copy = folder / "copy"
+    for part in ("tarn", "cells"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        if shutil.which("patch") is None:
+            pytest.fail("the patch tool is missing, so the fault cannot be checked")
+        done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True,
+                              text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    environment = dict(os.environ, TARN_TRACKS="5", PYTHONPATH=str(copy))
+    done = subprocess.run([sys.executable, "-m", "tarn.build", "--out", str(folder / "gds"), mux4.NAME],
+                          cwd=copy, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{mux4.NAME}.gds"))
+    regions, labels = {}, {}
+    for index in layout.layer_indexes():
+        key = (layout.get_info(index).layer, layout.get_info(index).datatype)
+        regions[key] = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+        labels[key] = sorted((shape.text.string, shape.text.x, shape.text.y)
+                             for shape in layout.top_cell().shapes(index).each() if shape.is_text())
+    return regions, labels
+
+
+def swapped(labels):
+    names = {"S0": "S1", "S1": "S0"}
+    return sorted((names.get(text, text), x, y) for text, x, y in labels)
+
+
+@pytest.mark.parametrize("name", ["mux4_selects_layout.patch", "mux4_selects_both.patch"])
+def test_fault_swaps_the_select_labels_and_nothing_else_at_five_tracks(name, tmp_path):
+    clean_regions, clean_labels = planted(tmp_path / "clean")
+    regions, labels = planted(tmp_path / "fault", name)
+    assert sorted(regions) == sorted(clean_regions)
+    assert [key for key in regions if not (regions[key] ^ clean_regions[key]).is_empty()] == []
+    texts = [key for key in labels if labels[key]]
+    assert layers.METAL2_TXT in texts
+    for key in texts:
+        assert labels[key] == swapped(clean_labels[key]), key
+    assert labels[layers.METAL2_TXT] != clean_labels[layers.METAL2_TXT]
+
+
+def test_both_fault_swaps_the_schematic_selects(tmp_path):
+    planted(tmp_path, "mux4_selects_both.patch")
+    clean = sorted((device.kind, device.gate, device.drain, device.source) for device in schematic_devices())
+    names = {"S0": "S1", "S1": "S0", "S0_B": "S1_B", "S1_B": "S0_B"}
+    found = sorted((device.kind, device.gate, device.drain, device.source)
+                   for device in read_network(tmp_path / "copy" / "cells" / f"{mux4.NAME}.spice", mux4.NAME))
+    assert found != clean
+    assert found == sorted(tuple(names.get(word, word) for word in device) for device in clean)
 
 
 # ------------------------------------------------------------------------------
