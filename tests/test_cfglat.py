@@ -4,6 +4,7 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -37,16 +38,6 @@ def test_hand_order_has_as_few_breaks_as_euler_placement():
     assert hand.breaks("n") == hand.breaks("p") == [1]
 
 
-def test_feedback_break_sits_between_the_input_gate_and_the_feedback_clock():
-    columns = cfglat.placement()
-    assert cfglat.FEEDBACK_BREAK == 3
-    for row in ("n", "p"):
-        assert getattr(columns[2], row).right == getattr(columns[3], row).left == "STORE"
-    assert [index for index, column in enumerate(columns) if column.split] == [2, 3]
-    parameters, _, _ = cfglat.spaced_pair()
-    assert parameters["n_nets"].split()[3] == parameters["p_nets"].split()[3] == "STORE|STORE"
-
-
 def test_placement_names_a_device_the_schematic_lacks():
     devices = {device.name: device for device in read_network(cfglat.SCHEMATIC, cfglat.NAME)}
     del devices["XMN6"]
@@ -76,6 +67,36 @@ def five(tmp_path_factory):
     done = probe(tmp_path_factory.mktemp("five"), 5)
     assert done.returncode == 0, done.stderr
     return json.loads(done.stdout)
+
+
+@pytest.fixture(scope="module")
+def six(tmp_path_factory):
+    done = probe(tmp_path_factory.mktemp("six"), 6)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def test_feedback_break_sits_between_the_input_gate_and_the_feedback_clock(six):
+    # Six tracks only; the five-track order shares STORE's diffusion instead
+    assert (six["tracks"], six["sites"]) == (6, 12)
+    columns = cfglat.placement()
+    assert cfglat.FEEDBACK_BREAK == 3
+    for row in ("n", "p"):
+        assert getattr(columns[2], row).right == getattr(columns[3], row).left == "STORE"
+    assert [index for index, column in enumerate(columns) if column.split] == [2, 3]
+    assert six["pair"]["n_nets"].split()[3] == six["pair"]["p_nets"].split()[3] == "STORE|STORE"
+
+
+def test_feedback_output_shares_the_store_diffusion_at_five_tracks(five):
+    # No wire carries the feedback alone here, so the planted faults cut this diffusion
+    columns = cfglat.five_placement()
+    for row in ("n", "p"):
+        clock, data = getattr(columns[cfglat.CLOCK], row), getattr(columns[cfglat.INPUT], row)
+        assert (clock.device.name, data.device.name) == (f"XM{row.upper()}4", f"XM{row.upper()}2")
+        assert clock.right == data.left == "STORE"
+    assert cfglat.INPUT == cfglat.CLOCK + 1
+    boundary = cfglat.INPUT
+    assert five["pair"]["n_nets"].split()[boundary] == five["pair"]["p_nets"].split()[boundary] == "STORE"
 
 
 def test_latch_and_tap_build_at_five_tracks(five):
@@ -186,3 +207,70 @@ def test_bridge_just_fits_between_its_neighbours(left, right):
 def test_bridge_just_past_its_neighbours(left, right):
     with pytest.raises(PCellError, match="does not fit between"):
         bridged(1.0, 1.0, left, right)
+
+
+# ------------------------------------------------------------------------------
+# Planted faults, at five tracks
+# ------------------------------------------------------------------------------
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def planted(folder, patch=None):
+    """tl_cfglat_1 built at five tracks from a copy of the sources, with a fault patch if given."""
+    copy = folder / "copy"
+    for part in ("tarn", "cells"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        if shutil.which("patch") is None:
+            pytest.fail("the patch tool is missing, so the fault cannot be checked")
+        done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True,
+                              text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    environment = dict(os.environ, TARN_TRACKS="5", PYTHONPATH=str(copy))
+    done = subprocess.run([sys.executable, "-m", "tarn.build", "--out", str(folder / "gds"), cfglat.NAME],
+                          cwd=copy, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{cfglat.NAME}.gds"))
+    return {(layout.get_info(index).layer, layout.get_info(index).datatype):
+            db.Region(layout.top_cell().begin_shapes_rec(index)).merged() for index in layout.layer_indexes()}
+
+
+def changed(before, after):
+    assert sorted(before) == sorted(after)
+    return [key for key in sorted(before) if not (before[key] ^ after[key]).is_empty()]
+
+
+@pytest.mark.parametrize("name", ["cfglat_feedback_layout.patch", "cfglat_feedback_both.patch"])
+def test_fault_patches_say_so(name):
+    assert (FAULTS / name).read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_layout_fault_cuts_the_store_diffusion_beside_the_clock_gate(tmp_path):
+    clean = planted(tmp_path / "clean")
+    faulty = planted(tmp_path / "fault", "cfglat_feedback_layout.patch")
+    assert changed(clean, faulty) == [layers.ACTIV]
+    assert (faulty[layers.ACTIV] - clean[layers.ACTIV]).is_empty()
+
+    # One cut in each row, which leaves the clock gate's drain apart
+    cut = clean[layers.ACTIV] - faulty[layers.ACTIV]
+    assert cut.count() == 2
+    assert faulty[layers.ACTIV].count() == clean[layers.ACTIV].count() + 2
+
+    # Between the clock gate and STORE's Cont
+    _, pair, origin = cfglat.five_spaced_pair()
+    gate = origin + pair.gate_x(cfglat.CLOCK) + RULES["Gat.a"] / 2
+    store = origin + pair.diffusion("n", cfglat.INPUT).contact_x - RULES["Cnt.a"] / 2 - RULES["Cnt.c"]
+    box = cut.bbox()
+    assert gate < box.left * layers.DBU and box.right * layers.DBU <= store + 1e-9
+
+
+def test_both_fault_draws_the_layout_fault_on_a_schematic_cut_alike(tmp_path):
+    layout_only = planted(tmp_path / "layout", "cfglat_feedback_layout.patch")
+    both = planted(tmp_path / "both", "cfglat_feedback_both.patch")
+    assert changed(layout_only, both) == []
+    devices = {device.name: device for device in
+               read_network(tmp_path / "both" / "copy" / "cells" / f"{cfglat.NAME}.spice", cfglat.NAME)}
+    outputs = {devices["XMN4"].drain, devices["XMP4"].drain}
+    assert len(outputs) == 2 and not outputs & {"STORE", devices["XMN2"].drain, devices["XMP2"].drain}

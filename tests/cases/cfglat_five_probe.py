@@ -35,6 +35,8 @@ for name in ("tl_cfglat_1", "tl_tap_1"):
         "n_gates": (gates - nwell).count(), "p_gates": (gates & nwell).count(),
         "psd_areas": sorted(um2(polygon.area(), layout) for polygon in region(layout, layers.PSD).each()),
     }
+parameters = (cfglat.five_spaced_pair() if TEMPLATE.tracks == cfglat.FIVE_TRACKS else cfglat.spaced_pair())[0]
+found["pair"] = {"n_nets": parameters["n_nets"], "p_nets": parameters["p_nets"]}
 found["placement"] = [[row, slot.device.name, slot.device.gate, slot.left, slot.right, slot.device.width]
                       for column in cfglat.five_placement() for row, slot in (("n", column.n), ("p", column.p))]
 print(json.dumps(found))
