@@ -15,8 +15,8 @@ DECK = ROOT / "benches" / "cfglat_retention.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "tl_cfglat_1.spice"
 VDD = 1.2
 
-# droop_pct at tt from `signoff sim signoff/tarn.toml retention --corner tt`
-SIGNOFF_TT = 0.067672
+# droop_pct at tt of the five-track latch, from `signoff sim signoff/tarn.toml retention`
+SIGNOFF_TT = 0.039836
 
 # Ends of GATE's falling edges, and the stated settling time after each
 SETTLE = 0.2e-6
@@ -170,7 +170,7 @@ wrdata q.txt v(q)
 def test_second_deck_agrees_with_the_bench_at_tt(tmp_path):
     """Holds of 20 us in place of 1 ms: with its feedback in place the latch's
     Q moves only at D's edges, and the same way at every edge, as the bench's
-    hold figures at tt show (Q from 1.1991 to 1.2008 V in the first hold)."""
+    hold figures at tt show (Q from 1.1995 to 1.2005 V in the first hold)."""
     root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "ngspice"
     assert (root / "models" / "cornerMOSlv.lib").is_file(), f"no kit models under {root}"
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make library first"
