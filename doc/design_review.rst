@@ -248,11 +248,11 @@ written with the run that made it.
      - not measured yet
    * - Retention bench with its fault (R8)
      - about 5 minutes on two cores
-     - 73 s of wall time for the tt corner alone in ``signoff sim
-       signoff/tarn.toml retention --corner tt``. In ``make check`` on an
-       8-core machine, at the merge of ``tl_mux4_1``, the spec check took
-       99 s with both corners and the faults check 171 s for all five
-       faults, the latch's two among them.
+     - 104 s of wall time, 197 core-seconds, for both corners in
+       ``signoff sim signoff/tarn.toml retention`` on the five-track latch.
+       The faults check of ``signoff run`` with all five faults, the
+       latch's two among them, is given with its run in the closing
+       figures of ``make check``.
    * - Power-up supply current of one long line (R5)
      - at most 5 uA at tt and ss
      - not measured yet
