@@ -28,14 +28,14 @@ def test_every_device_is_placed_once():
     assert len(devices) == 12
 
 
-def test_hand_order_has_as_few_breaks_as_euler_placement():
-    hand = Placement(cfglat.NAME, cfglat.placement())
+def test_fixed_order_has_as_few_breaks_as_euler_placement():
+    fixed = Placement(cfglat.NAME, cfglat.placement())
     found = place(cfglat.SCHEMATIC, cfglat.NAME)
-    assert hand.break_count == found.break_count == 2
-    assert (hand.split_count, found.split_count) == (2, 0)
-    # place() breaks the rows at different columns, which the hand order avoids
+    assert fixed.break_count == found.break_count == 2
+    assert (fixed.split_count, found.split_count) == (2, 0)
+    # place() breaks the rows at different columns, which the fixed order avoids
     assert found.breaks("n") != found.breaks("p")
-    assert hand.breaks("n") == hand.breaks("p") == [1]
+    assert fixed.breaks("n") == fixed.breaks("p") == [1]
 
 
 def test_placement_names_a_device_the_schematic_lacks():

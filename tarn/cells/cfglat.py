@@ -38,7 +38,7 @@ HIGH   = 1.67     # STORE, then GATE beyond its pin
 # Placement
 # ------------------------------------------------------------------------------
 
-# Column order by hand, in tarn.euler's placement form: each column's N and P
+# Column order fixed here, in tarn.euler's placement form: each column's N and P
 # device with the terminal on its left. place() finds an order with the same
 # two breaks and no split column, but its N and P breaks fall at different
 # columns, so D and Q each cross between the rows. Five nets (GATE, STORE_B,
