@@ -494,11 +494,11 @@ def euler_pair(n_gates="A", p_gates="A", n_nets="VSS Y", p_nets="VDD Y", n_width
                 raise PCellError(f"EulerPair: {row} width {value} um of column {index} is wider than the "
                                  f"template's {row} band ({limit[row]} um)")
             if not on_grid(value):
-                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is off the 5 nm grid")
+                raise PCellError(f"EulerPair: {row} width {value} um of column {index} is off the {GRID * 1000:g} nm grid")
             widths[row, index] = round(value, 3)
     length = length or rules["Gat.a"]
     if length < rules["Gat.a"] - EPSILON or not on_grid(length):
-        raise PCellError(f"EulerPair: gate length {length} um is under Gat.a or off the 5 nm grid")
+        raise PCellError(f"EulerPair: gate length {length} um is under Gat.a or off the {GRID * 1000:g} nm grid")
     extra = per_column(spaces, columns + 1, "spaces", 0.0)
     shift = break_shifts(shifts, columns + 1)
     if any(value < -EPSILON for value in extra):
@@ -649,7 +649,7 @@ def shared_diffusion(row, index, net, start, stop, shift, slots, bare_nets, acti
             activ.append(band_box(row, start, stop - rules["Gat.d"], high.width, template))
     if net in bare_nets:
         return PairDiffusion(row, index, net, start, stop, False)
-    centre = round(round(((start + stop) / 2 + shift) / 0.005) * 0.005, 3)
+    centre = round(round(((start + stop) / 2 + shift) / GRID) * GRID, 3)
     inset = rules["Cnt.f"] + unequal(slots, row, index, rules) / 2 + rules["Cnt.a"] / 2
     if centre - inset < start - EPSILON or centre + inset > stop + EPSILON:
         raise PCellError(f"EulerPair: the {row} Cont of {net} at boundary {index} is shifted too far "
@@ -756,7 +756,7 @@ def clear_of_activ(row, x, activ, template, rules):
     return snap_down_grid((min(bottoms) if bottoms else template.pact_top) - away)
 
 
-def snap_down_grid(value, step=0.005):
+def snap_down_grid(value, step=GRID):
     return round(math.floor(value / step + 1e-9) * step, 3)
 
 
