@@ -38,6 +38,13 @@ def check(name, parameters):
     raise pcells.PCellError(f"no PCell named {name}")
 
 
+def check_height(name, *tracks):
+    """Refuses a template height at which a cell has no drawing."""
+    if pcells.TEMPLATE.tracks not in tracks:
+        heights = " and ".join(str(count) for count in tracks)
+        raise pcells.PCellError(f"{name} is drawn at {heights} tracks, not at {pcells.TEMPLATE.tracks}")
+
+
 class Assembly:
     """Places library PCells in one top cell under names unique to it."""
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.euler import Column, Slot, read_network
-from tarn.library import Assembly
+from tarn.library import Assembly, check_height
 from tarn.pcells import RULES, PCellError, euler_pair, gate_pad, pair_parameters, pin_strap
 from tarn.template import TEMPLATE as T, snap_up
 
@@ -168,10 +168,9 @@ def track(draw, y, x0, x1):
 
 
 def build(layout):
+    check_height(NAME, FIVE_TRACKS, SIX_TRACKS)
     if T.tracks == FIVE_TRACKS:
         return build_five(layout)
-    if T.tracks != SIX_TRACKS:
-        raise PCellError(f"{NAME} is drawn at {FIVE_TRACKS} and {SIX_TRACKS} tracks, not at {T.tracks}")
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
     draw = Drawing(layout, top)

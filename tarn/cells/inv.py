@@ -7,7 +7,7 @@ from pathlib import Path
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.euler import read_network
-from tarn.library import Assembly
+from tarn.library import Assembly, check_height
 from tarn.pcells import RULES, PCellError, contact_column, contact_count, gate_contact, gate_pad, mos_stack
 from tarn.template import GRID, TEMPLATE as T, contacted_activ, snap
 
@@ -28,10 +28,9 @@ PIN_Y = 2
 
 
 def build(layout):
+    check_height(NAME, FIVE_TRACKS, SIX_TRACKS)
     if T.tracks == FIVE_TRACKS:
         return build_five(layout)
-    if T.tracks != SIX_TRACKS:
-        raise PCellError(f"{NAME} is drawn at {FIVE_TRACKS} and {SIX_TRACKS} tracks, not at {T.tracks}")
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
     draw = Drawing(layout, top)

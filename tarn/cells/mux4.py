@@ -10,7 +10,7 @@ import klayout.db as db
 from tarn import layers
 from tarn.drawing import Drawing
 from tarn.euler import read_network
-from tarn.library import Assembly
+from tarn.library import Assembly, check_height
 from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
 from tarn.template import TEMPLATE as T, snap_up
 
@@ -359,10 +359,9 @@ def strap(cells, net, column, low, high, vias):
 
 
 def build(layout):
+    check_height(NAME, FIVE_TRACKS, SIX_TRACKS)
     if T.tracks == FIVE_TRACKS:
         return build_five(layout)
-    if T.tracks != SIX_TRACKS:
-        raise PCellError(f"{NAME} is drawn at {FIVE_TRACKS} and {SIX_TRACKS} tracks, not at {T.tracks}")
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
     draw = Drawing(layout, top)
