@@ -1,0 +1,236 @@
+# ==============================================================================
+# tarn/characterise/deck.py : stimulus programs and ngspice decks for arcs
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from tarn.characterise import spice
+
+# Least and greatest maximum time step, and steps across a transition
+STEP_FLOOR   = 0.2e-12
+STEPS        = 25
+PROBE_WINDOW = 40e-9
+PROBE_STEPS  = 1000
+SETTLE       = 100e-12     # added to each segment beyond the expected delay and transition
+WINDOWS      = 4           # expected delay plus transition, times this, fills a segment
+RAMP_SHARE   = 20          # the least expected transition, as a share of the input ramp
+LEAD         = 0.02        # share of a segment before its end where the supply has settled
+
+
+@dataclass
+class Segment:
+    changes: dict                   # pin to new level, at the segment's start
+    measured: str = ""              # the pin ramped at the point's slew
+    output: str = ""                # the output that must move
+    direction: str = ""             # its direction, rise or fall
+
+
+@dataclass
+class Program:
+    initial: dict                   # levels of the changing pins before the first segment
+    side: dict                      # levels of pins held for the whole run
+    segments: list = field(default_factory=list)
+
+    def measured(self):
+        return [(number, segment) for number, segment in enumerate(self.segments, 1) if segment.measured]
+
+
+def program(cell, arc, state):
+    """The stimulus of one arc in one side state."""
+    levels = dict(state["inputs"])
+    if arc.program == "write":
+        enable, data = cell.latch["enable"], cell.latch["data_in"]
+        segments = [Segment({enable: 0}), Segment({data: 1}),
+                    Segment({enable: 1}, enable, arc.pin, "rise"),
+                    Segment({enable: 0}), Segment({data: 0}),
+                    Segment({enable: 1}, enable, arc.pin, "fall")]
+        return Program({enable: 1, data: 0}, {}, segments)
+    first = "rise" if arc.sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    changing = {arc.related: 0}
+    side = {pin: level for pin, level in levels.items() if pin != arc.related}
+    segments = [Segment({arc.related: 1}, arc.related, arc.pin, first),
+                Segment({arc.related: 0}, arc.related, arc.pin, second)]
+    return Program(changing, side, segments)
+
+
+# ------------------------------------------------------------------------------
+# Netlist part
+# ------------------------------------------------------------------------------
+
+def start(number):
+    """A segment's start time, as a parameter expression."""
+    return f"({number}*w-0.75*w)"
+
+
+def source(pin, program):
+    level = program.initial[pin]
+    points = [f"0 {{{level}*vdd}}"]
+    for number, segment in enumerate(program.segments, 1):
+        if pin not in segment.changes:
+            continue
+        ramp = "ramp" if segment.measured == pin else "fast"
+        new = segment.changes[pin]
+        points.append(f"{{{start(number)}}} {{{level}*vdd}}")
+        points.append(f"{{{start(number)}+{ramp}}} {{{new}*vdd}}")
+        level = new
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(points) + ")"
+
+
+def circuit(cell, ports, program, corner, netlist, fast):
+    """Header, cell, supplies, inputs and loads; side pins are parameters."""
+    lines = [spice.header(corner, netlist, title=f"{cell.name} arc")]
+    lines.append(f".param ramp={fast:.6g} fast={fast:.6g} w=1n cl=1f")
+    for pin in cell.inputs:
+        if pin in program.side:
+            lines.append(f".param lv_{pin.lower()}={program.side[pin]}")
+    lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell.name}")
+    lines.append("vvdd vdd 0 {vdd}")
+    lines.append("vvss vss 0 0")
+    for pin in cell.inputs:
+        if pin in program.initial:
+            lines.append(source(pin, program))
+        elif pin in program.side:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {{lv_{pin.lower()}*vdd}}")
+        else:
+            raise ValueError(f"{cell.name}: input {pin} has no level in the program")
+    for pin in cell.outputs:
+        lines.append(f"vl{pin.lower()} {pin.lower()} l{pin.lower()} 0")
+        lines.append(f"c{pin.lower()} l{pin.lower()} 0 {{cl}}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def crossing(direction):
+    return "RISE=1" if direction == "rise" else "FALL=1"
+
+
+def measures(program, conventions, vdd):
+    """Control lines measuring each moving segment; w is in $wv."""
+    low = conventions.threshold("slew_lower_threshold_pct_rise") * vdd
+    high = conventions.threshold("slew_upper_threshold_pct_rise") * vdd
+    middle = conventions.threshold("output_threshold_pct_rise") * vdd
+    trigger = conventions.threshold("input_threshold_pct_rise") * vdd
+    lines, names = [], []
+    for number, segment in program.measured():
+        begin = f"tb{number}"
+        lines.append(f"let {begin} = {number - 0.75} * $wv")
+        lines.append(f"let te{number} = {begin} + {1 - LEAD} * $wv")
+        lines.append(f"let tl{number} = {begin} - {LEAD} * $wv")
+        edge = segment.changes[segment.measured]
+        into = "rise" if edge else "fall"
+        pin, out = segment.measured.lower(), segment.output.lower()
+        lines.append(f"meas tran d{number} TRIG v({pin}) VAL={trigger:.6g} TD=$&{begin} {crossing(into)} "
+                     f"TARG v({out}) VAL={middle:.6g} TD=$&{begin} {crossing(segment.direction)}")
+        first, second = (low, high) if segment.direction == "rise" else (high, low)
+        lines.append(f"meas tran s{number} TRIG v({out}) VAL={first:.6g} TD=$&{begin} {crossing(segment.direction)} "
+                     f"TARG v({out}) VAL={second:.6g} TD=$&{begin} {crossing(segment.direction)}")
+        lines.append(f"meas tran q{number} INTEG i(vvdd) FROM=$&{begin} TO=$&te{number}")
+        lines.append(f"meas tran c{number} INTEG i(vl{out}) FROM=$&{begin} TO=$&te{number}")
+        lines.append(f"meas tran a{number} FIND i(vvdd) AT=$&tl{number}")
+        lines.append(f"meas tran b{number} FIND i(vvdd) AT=$&te{number}")
+        names += [f"d{number}", f"s{number}", f"q{number}", f"c{number}", f"a{number}", f"b{number}"]
+    return lines, names
+
+
+def greatest(name, vectors):
+    lines = [f"let {name} = {vectors[0]}"]
+    for vector in vectors[1:]:
+        lines += [f"if {vector} > {name}", f"let {name} = {vector}", "end"]
+    return lines
+
+
+def record(label, names):
+    return f'echo "RESULT {label} ' + " ".join(f"{name}=$&{name}" for name in names) + '"'
+
+
+def run_lines(ramp, load, window, step, segments):
+    """alterparam, reset and one transient of a point."""
+    return [f"alterparam ramp = {ramp}", f"alterparam cl = {load}", f"alterparam w = {window}",
+            "reset", f"set wv = {window}",
+            f"let tstop = {segments + 0.3} * $wv",
+            f"tran {step} $&tstop 0 {step}"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def search_deck(cell, ports, programs, corner, conventions, netlist, slew, load, window):
+    """One point, every side state in turn; programs differ only in side levels."""
+    base = programs[0]
+    fast = conventions.slews[0] * 1e-9 / ramp_share(conventions)
+    ramp = slew * 1e-9 / ramp_share(conventions)
+    text = circuit(cell, ports, base, corner, netlist, fast)
+    lines = [".control", "set noaskquit"]
+    step = max(STEP_FLOOR, min(ramp, window / WINDOWS) / STEPS)
+    for number, each in enumerate(programs):
+        for pin, level in each.side.items():
+            lines.append(f"alterparam lv_{pin.lower()} = {level}")
+        lines += run_lines(f"{ramp:.6g}", f"{load * 1e-12:.6g}", f"{window:.6g}", f"{step:.6g}",
+                           len(each.segments))
+        measured, names = measures(each, conventions, corner.vdd)
+        lines += measured
+        lines.append(record(f"state={number}", names))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return text + "\n".join(lines)
+
+
+def ramp_share(conventions):
+    """The share of a straight ramp between the slew thresholds."""
+    return conventions.threshold("slew_upper_threshold_pct_rise") - \
+        conventions.threshold("slew_lower_threshold_pct_rise")
+
+
+def sweep_deck(cell, ports, program, corner, conventions, netlist):
+    """A whole 7 x 7 table in one process, the step following the expected transition.
+
+    Two probes at the smallest slew, at the smallest and largest load, give the
+    output's delay and transition as lines in load. Each point's segment then
+    holds its ramp and four times the expected delay and transition, and its
+    maximum step is a 25th of that transition, or of a 20th of its input ramp
+    where that is longer. ngspice breaks its step at the ramp's corners.
+    """
+    share = ramp_share(conventions)
+    slews = [slew * 1e-9 / share for slew in conventions.slews]
+    loads = [load * 1e-12 for load in conventions.loads]
+    fast = slews[0]
+    segments = len(program.segments)
+    text = circuit(cell, ports, program, corner, netlist, fast)
+    measured, names = measures(program, conventions, corner.vdd)
+    edges = [number for number, _ in program.measured()]
+    lines = [".control", "set noaskquit"]
+
+    # Probes
+    for label, load, window in (("p0", loads[0], 2e-9), ("p1", loads[-1], PROBE_WINDOW)):
+        lines += run_lines(f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}", f"{window / PROBE_STEPS:.6g}", segments)
+        lines += measured
+        lines += greatest(f"{label}dm", [f"d{number}" for number in edges])
+        lines += greatest(f"{label}sm", [f"s{number}" for number in edges])
+        lines += [f'set {label}d = "$&{label}dm"', f'set {label}s = "$&{label}sm"',
+                  record(f"probe={label[1]}", names), "destroy all"]
+
+    # Points
+    for row, ramp in enumerate(slews):
+        for column, load in enumerate(loads):
+            share_load = (load - loads[0]) / (loads[-1] - loads[0])
+            lines += [
+                f"let ed = $p0d + ($p1d - $p0d) * {share_load:.6g}",
+                f"let es = $p0s + ($p1s - $p0s) * {share_load:.6g}",
+                f"let ew = {ramp:.6g} + {WINDOWS} * (ed + es) + {SETTLE:.6g}",
+                f"let et = es",
+                f"if et < {ramp / RAMP_SHARE:.6g}", f"let et = {ramp / RAMP_SHARE:.6g}", "end",
+                f"let em = et / {STEPS}",
+                f"if em < {STEP_FLOOR:.6g}", f"let em = {STEP_FLOOR:.6g}", "end",
+                'set pw = "$&ew"', 'set pm = "$&em"',
+            ]
+            lines += run_lines(f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm", segments)
+            lines += measured
+            lines.append(record(f"row={row} column={column} window=$pw", names))
+            lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return text + "\n".join(lines)
