@@ -14,7 +14,7 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract library views study test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract liberty library views study test signoff pending check clean
 
 all: library
 
@@ -50,11 +50,16 @@ verilog: $(SETUP)
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
 
-library: gds lef verilog extract
+# Liberty at every corner from ngspice on the extracted netlists
+liberty: extract lef
+	$(PYTHON) -m tarn.characterise --extracted build/extracted --lef $(BUILD)/lef --out $(BUILD)/lib $(CELLS)
+
+library: gds lef verilog extract liberty
 
 # Copies the rebuilt small views over the committed ones
-views: lef verilog
+views: lef verilog liberty
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------

@@ -9,12 +9,17 @@ from tarn.characterise import spice
 # Least and greatest maximum time step, and steps across a transition
 STEP_FLOOR   = 0.2e-12
 STEPS        = 25
-PROBE_WINDOW = 40e-9
-PROBE_STEPS  = 1000
+PROBE_WINDOWS = (2.0137e-9, 40.137e-9)
+PROBE_STEPS   = 997
 SETTLE       = 100e-12     # added to each segment beyond the expected delay and transition
 WINDOWS      = 4           # expected delay plus transition, times this, fills a segment
 RAMP_SHARE   = 20          # the least expected transition, as a share of the input ramp
+DELAY_SHARE  = 2           # and as a share of the expected delay
 LEAD         = 0.02        # share of a segment before its end where the supply has settled
+LEAD_SHARE   = 0.25        # settling before the first segment, as a share of a segment
+END_SHARE    = 0.05        # run past the last segment's end, as a share of a segment
+OPTIONS      = ""
+SHORT        = 1.0137e-9   # a segment in which no output moves; off round numbers as below
 
 
 @dataclass
@@ -58,9 +63,16 @@ def program(cell, arc, state):
 # Netlist part
 # ------------------------------------------------------------------------------
 
-def start(number):
-    """A segment's start time, as a parameter expression."""
-    return f"({number}*w-0.75*w)"
+def start(program, number):
+    """A segment's start time as counts of the lead, measured and short segments."""
+    before = program.segments[:number - 1]
+    measured = sum(1 for segment in before if segment.measured)
+    return LEAD_SHARE + measured, len(before) - measured
+
+
+def expression(program, number):
+    windows, shorts = start(program, number)
+    return f"({windows:g}*w+{shorts}*{SHORT:g})"
 
 
 def source(pin, program):
@@ -71,15 +83,15 @@ def source(pin, program):
             continue
         ramp = "ramp" if segment.measured == pin else "fast"
         new = segment.changes[pin]
-        points.append(f"{{{start(number)}}} {{{level}*vdd}}")
-        points.append(f"{{{start(number)}+{ramp}}} {{{new}*vdd}}")
+        points.append(f"{{{expression(program, number)}}} {{{level}*vdd}}")
+        points.append(f"{{{expression(program, number)}+{ramp}}} {{{new}*vdd}}")
         level = new
     return f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(points) + ")"
 
 
 def circuit(cell, ports, program, corner, netlist, fast):
     """Header, cell, supplies, inputs and loads; side pins are parameters."""
-    lines = [spice.header(corner, netlist, title=f"{cell.name} arc")]
+    lines = [spice.header(corner, netlist, title=f"{cell.name} arc"), OPTIONS]
     lines.append(f".param ramp={fast:.6g} fast={fast:.6g} w=1n cl=1f")
     for pin in cell.inputs:
         if pin in program.side:
@@ -117,9 +129,11 @@ def measures(program, conventions, vdd):
     lines, names = [], []
     for number, segment in program.measured():
         begin = f"tb{number}"
-        lines.append(f"let {begin} = {number - 0.75} * $wv")
+        windows, shorts = start(program, number)
+        lines.append(f"let {begin} = {windows:g} * $wv + {shorts * SHORT:.6g}")
         lines.append(f"let te{number} = {begin} + {1 - LEAD} * $wv")
         lines.append(f"let tl{number} = {begin} - {LEAD} * $wv")
+        lines.append(f"let tf{number} = te{number} - {LEAD} * $wv")
         edge = segment.changes[segment.measured]
         into = "rise" if edge else "fall"
         pin, out = segment.measured.lower(), segment.output.lower()
@@ -130,8 +144,8 @@ def measures(program, conventions, vdd):
                      f"TARG v({out}) VAL={second:.6g} TD=$&{begin} {crossing(segment.direction)}")
         lines.append(f"meas tran q{number} INTEG i(vvdd) FROM=$&{begin} TO=$&te{number}")
         lines.append(f"meas tran c{number} INTEG i(vl{out}) FROM=$&{begin} TO=$&te{number}")
-        lines.append(f"meas tran a{number} FIND i(vvdd) AT=$&tl{number}")
-        lines.append(f"meas tran b{number} FIND i(vvdd) AT=$&te{number}")
+        lines.append(f"meas tran a{number} AVG i(vvdd) FROM=$&tl{number} TO=$&{begin}")
+        lines.append(f"meas tran b{number} AVG i(vvdd) FROM=$&tf{number} TO=$&te{number}")
         names += [f"d{number}", f"s{number}", f"q{number}", f"c{number}", f"a{number}", f"b{number}"]
     return lines, names
 
@@ -147,11 +161,12 @@ def record(label, names):
     return f'echo "RESULT {label} ' + " ".join(f"{name}=$&{name}" for name in names) + '"'
 
 
-def run_lines(ramp, load, window, step, segments):
+def run_lines(ramp, load, window, step, program):
     """alterparam, reset and one transient of a point."""
+    windows, shorts = start(program, len(program.segments) + 1)
     return [f"alterparam ramp = {ramp}", f"alterparam cl = {load}", f"alterparam w = {window}",
             "reset", f"set wv = {window}",
-            f"let tstop = {segments + 0.3} * $wv",
+            f"let tstop = {windows + END_SHARE:g} * $wv + {shorts * SHORT:.6g}",
             f"tran {step} $&tstop 0 {step}"]
 
 
@@ -171,7 +186,7 @@ def search_deck(cell, ports, programs, corner, conventions, netlist, slew, load,
         for pin, level in each.side.items():
             lines.append(f"alterparam lv_{pin.lower()} = {level}")
         lines += run_lines(f"{ramp:.6g}", f"{load * 1e-12:.6g}", f"{window:.6g}", f"{step:.6g}",
-                           len(each.segments))
+                           each)
         measured, names = measures(each, conventions, corner.vdd)
         lines += measured
         lines.append(record(f"state={number}", names))
@@ -199,15 +214,17 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
     slews = [slew * 1e-9 / share for slew in conventions.slews]
     loads = [load * 1e-12 for load in conventions.loads]
     fast = slews[0]
-    segments = len(program.segments)
     text = circuit(cell, ports, program, corner, netlist, fast)
     measured, names = measures(program, conventions, corner.vdd)
     edges = [number for number, _ in program.measured()]
     lines = [".control", "set noaskquit"]
 
     # Probes
-    for label, load, window in (("p0", loads[0], 2e-9), ("p1", loads[-1], PROBE_WINDOW)):
-        lines += run_lines(f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}", f"{window / PROBE_STEPS:.6g}", segments)
+    # Probe windows and steps are kept off round numbers, because ngspice 45
+    # stops with 'Timestep too small' where a step lands within rounding of a
+    # ramp's corner, which round windows and steps made happen in the latch
+    for label, load, window in (("p0", loads[0], PROBE_WINDOWS[0]), ("p1", loads[-1], PROBE_WINDOWS[1])):
+        lines += run_lines(f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}", f"{window / PROBE_STEPS:.6g}", program)
         lines += measured
         lines += greatest(f"{label}dm", [f"d{number}" for number in edges])
         lines += greatest(f"{label}sm", [f"s{number}" for number in edges])
@@ -224,11 +241,12 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
                 f"let ew = {ramp:.6g} + {WINDOWS} * (ed + es) + {SETTLE:.6g}",
                 f"let et = es",
                 f"if et < {ramp / RAMP_SHARE:.6g}", f"let et = {ramp / RAMP_SHARE:.6g}", "end",
+                f"if et < ed / {DELAY_SHARE}", f"let et = ed / {DELAY_SHARE}", "end",
                 f"let em = et / {STEPS}",
                 f"if em < {STEP_FLOOR:.6g}", f"let em = {STEP_FLOOR:.6g}", "end",
                 'set pw = "$&ew"', 'set pm = "$&em"',
             ]
-            lines += run_lines(f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm", segments)
+            lines += run_lines(f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm", program)
             lines += measured
             lines.append(record(f"row={row} column={column} window=$pw", names))
             lines.append("destroy all")

@@ -8,7 +8,7 @@ from tarn.characterise import deck, spice
 
 # The grid point of the side-state search, and its segment length
 MIDDLE        = 3
-SEARCH_WINDOW = 8e-9
+SEARCH_WINDOW = 8.0137e-9
 
 NS = 1e9
 PJ = 1e12
@@ -81,7 +81,8 @@ def energy(record, number, vdd, rising):
 
     The load's charge is integrated over the same time points as the supply's,
     not taken as C times VDD, because at the largest loads the internal energy
-    is under 1 % of the supply's and the two integrals' step errors cancel.
+    is under 1 % of the supply's and only then do the two integrals' step
+    errors cancel.
     """
     window = record["window"] if "window" in record else None
     if window is None:
