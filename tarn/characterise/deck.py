@@ -116,6 +116,11 @@ def circuit(cell, ports, program, corner, netlist, fast):
 # Measurements
 # ------------------------------------------------------------------------------
 
+def key(kind, number=""):
+    """A control vector's name; node names, which are lower-case pins, never start so."""
+    return f"k_{kind}{number}"
+
+
 def crossing(direction):
     return "RISE=1" if direction == "rise" else "FALL=1"
 
@@ -128,25 +133,25 @@ def measures(program, conventions, vdd):
     trigger = conventions.threshold("input_threshold_pct_rise") * vdd
     lines, names = [], []
     for number, segment in program.measured():
-        begin = f"tb{number}"
+        begin = key("tb", number)
         windows, shorts = start(program, number)
         lines.append(f"let {begin} = {windows:g} * $wv + {shorts * SHORT:.6g}")
-        lines.append(f"let te{number} = {begin} + {1 - LEAD} * $wv")
-        lines.append(f"let tl{number} = {begin} - {LEAD} * $wv")
-        lines.append(f"let tf{number} = te{number} - {LEAD} * $wv")
+        lines.append(f"let {key('te', number)} = {begin} + {1 - LEAD} * $wv")
+        lines.append(f"let {key('tl', number)} = {begin} - {LEAD} * $wv")
+        lines.append(f"let {key('tf', number)} = {key('te', number)} - {LEAD} * $wv")
         edge = segment.changes[segment.measured]
         into = "rise" if edge else "fall"
         pin, out = segment.measured.lower(), segment.output.lower()
-        lines.append(f"meas tran d{number} TRIG v({pin}) VAL={trigger:.6g} TD=$&{begin} {crossing(into)} "
+        lines.append(f"meas tran {key('d', number)} TRIG v({pin}) VAL={trigger:.6g} TD=$&{begin} {crossing(into)} "
                      f"TARG v({out}) VAL={middle:.6g} TD=$&{begin} {crossing(segment.direction)}")
         first, second = (low, high) if segment.direction == "rise" else (high, low)
-        lines.append(f"meas tran s{number} TRIG v({out}) VAL={first:.6g} TD=$&{begin} {crossing(segment.direction)} "
+        lines.append(f"meas tran {key('s', number)} TRIG v({out}) VAL={first:.6g} TD=$&{begin} {crossing(segment.direction)} "
                      f"TARG v({out}) VAL={second:.6g} TD=$&{begin} {crossing(segment.direction)}")
-        lines.append(f"meas tran q{number} INTEG i(vvdd) FROM=$&{begin} TO=$&te{number}")
-        lines.append(f"meas tran c{number} INTEG i(vl{out}) FROM=$&{begin} TO=$&te{number}")
-        lines.append(f"meas tran a{number} AVG i(vvdd) FROM=$&tl{number} TO=$&{begin}")
-        lines.append(f"meas tran b{number} AVG i(vvdd) FROM=$&tf{number} TO=$&te{number}")
-        names += [f"d{number}", f"s{number}", f"q{number}", f"c{number}", f"a{number}", f"b{number}"]
+        lines.append(f"meas tran {key('q', number)} INTEG i(vvdd) FROM=$&{begin} TO=$&{key('te', number)}")
+        lines.append(f"meas tran {key('c', number)} INTEG i(vl{out}) FROM=$&{begin} TO=$&{key('te', number)}")
+        lines.append(f"meas tran {key('a', number)} AVG i(vvdd) FROM=$&{key('tl', number)} TO=$&{begin}")
+        lines.append(f"meas tran {key('b', number)} AVG i(vvdd) FROM=$&{key('tf', number)} TO=$&{key('te', number)}")
+        names += [key(kind, number) for kind in "dsqcab"]
     return lines, names
 
 
@@ -166,8 +171,8 @@ def run_lines(ramp, load, window, step, program):
     windows, shorts = start(program, len(program.segments) + 1)
     return [f"alterparam ramp = {ramp}", f"alterparam cl = {load}", f"alterparam w = {window}",
             "reset", f"set wv = {window}",
-            f"let tstop = {windows + END_SHARE:g} * $wv + {shorts * SHORT:.6g}",
-            f"tran {step} $&tstop 0 {step}"]
+            f"let k_stop = {windows + END_SHARE:g} * $wv + {shorts * SHORT:.6g}",
+            f"tran {step} $&k_stop 0 {step}"]
 
 
 # ------------------------------------------------------------------------------
@@ -226,9 +231,9 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
     for label, load, window in (("p0", loads[0], PROBE_WINDOWS[0]), ("p1", loads[-1], PROBE_WINDOWS[1])):
         lines += run_lines(f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}", f"{window / PROBE_STEPS:.6g}", program)
         lines += measured
-        lines += greatest(f"{label}dm", [f"d{number}" for number in edges])
-        lines += greatest(f"{label}sm", [f"s{number}" for number in edges])
-        lines += [f'set {label}d = "$&{label}dm"', f'set {label}s = "$&{label}sm"',
+        lines += greatest(key(f"{label}d"), [key("d", number) for number in edges])
+        lines += greatest(key(f"{label}s"), [key("s", number) for number in edges])
+        lines += [f'set {label}d = "$&{key(label + "d")}"', f'set {label}s = "$&{key(label + "s")}"',
                   record(f"probe={label[1]}", names), "destroy all"]
 
     # Points
@@ -236,15 +241,15 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
         for column, load in enumerate(loads):
             share_load = (load - loads[0]) / (loads[-1] - loads[0])
             lines += [
-                f"let ed = $p0d + ($p1d - $p0d) * {share_load:.6g}",
-                f"let es = $p0s + ($p1s - $p0s) * {share_load:.6g}",
-                f"let ew = {ramp:.6g} + {WINDOWS} * (ed + es) + {SETTLE:.6g}",
-                f"let et = es",
-                f"if et < {ramp / RAMP_SHARE:.6g}", f"let et = {ramp / RAMP_SHARE:.6g}", "end",
-                f"if et < ed / {DELAY_SHARE}", f"let et = ed / {DELAY_SHARE}", "end",
-                f"let em = et / {STEPS}",
-                f"if em < {STEP_FLOOR:.6g}", f"let em = {STEP_FLOOR:.6g}", "end",
-                'set pw = "$&ew"', 'set pm = "$&em"',
+                f"let k_ed = $p0d + ($p1d - $p0d) * {share_load:.6g}",
+                f"let k_es = $p0s + ($p1s - $p0s) * {share_load:.6g}",
+                f"let k_ew = {ramp:.6g} + {WINDOWS} * (k_ed + k_es) + {SETTLE:.6g}",
+                f"let k_et = k_es",
+                f"if k_et < {ramp / RAMP_SHARE:.6g}", f"let k_et = {ramp / RAMP_SHARE:.6g}", "end",
+                f"if k_et < k_ed / {DELAY_SHARE}", f"let k_et = k_ed / {DELAY_SHARE}", "end",
+                f"let k_em = k_et / {STEPS}",
+                f"if k_em < {STEP_FLOOR:.6g}", f"let k_em = {STEP_FLOOR:.6g}", "end",
+                'set pw = "$&k_ew"', 'set pm = "$&k_em"',
             ]
             lines += run_lines(f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm", program)
             lines += measured

@@ -68,7 +68,7 @@ def search(cell, ports, arc, corner, conventions, netlist, folder, jobs):
     jobs.append(Job(cell.name, corner.name, f"{arc.name}/search", result.core_seconds))
     found, delays = {}, {}
     for direction, number in numbers.items():
-        values = [record[f"d{number}"] for record in result.records]
+        values = [record[deck.key("d", number)] for record in result.records]
         if min(values) <= 0:
             raise TableError(f"{result.log}: a {direction} delay is not positive")
         delays[direction] = [value * NS for value in values]
@@ -87,9 +87,9 @@ def energy(record, number, vdd, rising):
     window = record["window"] if "window" in record else None
     if window is None:
         raise TableError("record has no window")
-    supplied = -record[f"q{number}"] * vdd
-    leakage = -(record[f"a{number}"] + record[f"b{number}"]) / 2 * vdd * window * (1 - deck.LEAD)
-    charged = record[f"c{number}"] * vdd if rising else 0.0
+    supplied = -record[deck.key("q", number)] * vdd
+    leakage = -(record[deck.key("a", number)] + record[deck.key("b", number)]) / 2 * vdd * window * (1 - deck.LEAD)
+    charged = record[deck.key("c", number)] * vdd if rising else 0.0
     return supplied - leakage - charged
 
 
@@ -106,7 +106,7 @@ def sweep(cell, ports, arc, state, corner, conventions, netlist, folder, jobs, l
     for record in points:
         row, column = int(record["row"]), int(record["column"])
         for direction, number in numbers.items():
-            delay, transition = record[f"d{number}"], record[f"s{number}"]
+            delay, transition = record[deck.key("d", number)], record[deck.key("s", number)]
             if delay <= 0 or transition <= 0:
                 raise TableError(f"{result.log}: point {row},{column} has a {direction} delay {delay:g} "
                                  f"or transition {transition:g} that is not positive")
