@@ -49,6 +49,16 @@ diffusion net shared by the N and P rows crosses the gap on Metal2. The pins
 A0 to A3 and X are Metal2 bars that span both Cont rows, and S0 and S1 are
 0.72 um bars.
 
+`tl_tap_1` holds no device, so its extracted netlist is wire capacitance
+alone, and its bench `benches/tap_ties.sp` stands in for the logic and arc
+checks. The bench reads the coupling of the two rails at 1 MHz and at 1 mHz.
+A tie without its Cont leaves the region under it as a floating net, which
+couples the rails at 1 MHz only, so the row `tap_split` holds the coupling
+lost between the two frequencies to 5 %. The rows `tap_leak` (at most 1 pA
+between the rails) and `tap_rails` (at least 10 aF of coupling) hold the
+rails themselves. No figure shows current through the ties, because the
+netlist has no well junction.
+
 The rest of the plan (flip-flop, MUX2, tri-state buffer, buffer, tie cells,
 filler and the switch-box tile) is not built yet and stands in
 `signoff/pending`.
