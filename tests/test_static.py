@@ -117,6 +117,24 @@ def test_leakage_with_a_low_against_the_operating_point(inverter_tt, operating_p
     assert state["value"] > 1.5 * VDD * off * 1e12
 
 
+def test_open_latch_leakage_against_the_operating_point(tmp_path):
+    """With GATE high and D low, the inner node between the feedback
+    inverter's two off P devices floats and settles by leakage alone, over
+    microseconds. The walk's hold must reach the operating point."""
+    path = extracted("tl_cfglat_1")
+    corner = kit.corner("tt")
+    ports = netlist.ports(path, LATCH.name, LATCH.inputs + LATCH.outputs)
+    assert ports == ["D", "GATE", "Q", "VDD", "VSS"], "the case deck assumes this port order"
+    leakage = static.leakage(LATCH, ports, corner, path, tmp_path / "walk", [])
+    log = run_case(tmp_path, "static_latch_op.sp", netlist=path)
+    parts = re.split(r"^POINT d=(\d)\s*$", log, flags=re.M)
+    points = {int(parts[index]): printed(parts[index + 1]) for index in range(1, len(parts), 2)}
+    values = {state["when"]: state["value"] for state in leakage.states}
+    for level, when in ((0, "!D&GATE&!Q"), (1, "D&GATE&Q")):
+        assert points[level]["v(q)"] == pytest.approx(VDD * level, abs=0.01)
+        assert values[when] == pytest.approx(VDD * -points[level]["i(vvdd)"] * 1e12, rel=0.02)
+
+
 def test_capacitance_of_a_against_the_devices(inverter_tt, operating_points):
     """Gate capacitance of every device on A (intrinsic cgg and both overlaps,
     the mean of A low and A high), the wires on A, and the overlaps and wires
