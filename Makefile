@@ -45,7 +45,7 @@ access: lef
 	$(PYTHON) -m tarn.access --lef $(BUILD)/lef --out $(BUILD)/access $(CELLS)
 
 verilog: $(SETUP)
-	$(PYTHON) -m tarn.verilog --out build/verilog $(CELLS)
+	$(PYTHON) -m tarn.verilog --liberty lib/tarn_lattice_tt_1p20V_25C.lib --out build/verilog $(CELLS)
 
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)

@@ -49,11 +49,11 @@ class Plan:
 
     def leakage(self, _):
         return "leakage", static.leakage(self.logic, self.ports, self.corner, self.netlist,
-                                         self.folder / "leakage", self.jobs)
+                                         self.folder, self.jobs)
 
     def capacitance(self, _):
         return "capacitance", static.capacitance(self.logic, self.ports, self.corner, self.conventions,
-                                                 self.netlist, self.folder / "capacitance", self.jobs)
+                                                 self.netlist, self.folder, self.jobs)
 
     def constraints(self, _):
         return "constraints", constraints.characterise(self.logic, self.ports, self.corner, self.conventions,

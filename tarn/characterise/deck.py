@@ -28,6 +28,11 @@ class Segment:
     measured: str = ""              # the pin ramped at the point's slew
     output: str = ""                # the output that must move
     direction: str = ""             # its direction, rise or fall
+    length: str = ""                # "w" or "short"; by default w where measured
+
+    @property
+    def long(self):
+        return (self.length or ("w" if self.measured else "short")) == "w"
 
 
 @dataclass
@@ -66,8 +71,8 @@ def program(cell, arc, state):
 def start(program, number):
     """A segment's start time as counts of the lead, measured and short segments."""
     before = program.segments[:number - 1]
-    measured = sum(1 for segment in before if segment.measured)
-    return LEAD_SHARE + measured, len(before) - measured
+    windows = sum(1 for segment in before if segment.long)
+    return LEAD_SHARE + windows, len(before) - windows
 
 
 def expression(program, number):

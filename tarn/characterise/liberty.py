@@ -94,7 +94,11 @@ def header(out, corner, conventions, generator):
     ]
     out.open(f"library ({name})")
     for key in kit.HEADER:
-        out.attribute(key, conventions.header[key])
+        value = conventions.header[key]
+        if value.startswith("("):
+            out.line(f"{key} {value};")
+        else:
+            out.attribute(key, value)
     out.attribute("nom_process", number(conventions.process))
     out.attribute("nom_temperature", number(corner.temp))
     out.attribute("nom_voltage", number(corner.vdd))
@@ -159,8 +163,8 @@ def cell(out, data, conventions):
     out.attribute("area", number(data["area"]))
     leakage = data.get("leakage")
     if leakage is not None:
-        out.attribute("cell_leakage_power", number(leakage["mean"]))
-        for state in leakage["states"]:
+        out.attribute("cell_leakage_power", number(leakage.cell_leakage_power))
+        for state in leakage.states:
             out.open("leakage_power ()")
             out.attribute("value", number(state["value"]))
             out.attribute("when", state["when"], quoted=True)

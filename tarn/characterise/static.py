@@ -80,7 +80,7 @@ def leakage_program(cell, states):
     for state_steps in steps:
         for levels in state_steps:
             changes = {pin: level for pin, level in levels.items() if current[pin] != level}
-            segments.append(deck.Segment(changes))
+            segments.append(deck.Segment(changes, length="w"))
             current.update(levels)
         ends.append(len(segments))
     return deck.Program(initial, {}, segments), ends
@@ -95,27 +95,29 @@ def leakage_deck(cell, ports, states, corner, conventions, netlist):
     # current ringing by about 1 uA from step to step after an edge
     lines = [".options method=gear", ".control", "set noaskquit",
              f"alterparam w = {HOLD:.6g}", f"alterparam cl = {conventions.loads[0] * 1e-12:.6g}", "reset",
-             f"tran {HOLD / 100:.6g} {(len(program.segments) + 0.3) * HOLD:.6g} 0 {HOLD / 20:.6g}"]
+             f"tran {HOLD / 100:.6g} {(len(program.segments) + 0.3) * HOLD:.6g} 0 {HOLD / 20:.6g}",
+             "let k_power = " + " ".join(f"- v({node})*i(v{node})" for node in ["vdd"] + [pin.lower() for pin in cell.inputs])]
     outputs = [pin.lower() for pin in cell.outputs]
     for number, (state, end) in enumerate(zip(states, ends)):
         stop = (end + 0.25) * HOLD
         at = stop - LEAD * HOLD
-        lines.append(f"meas tran a{number} FIND i(vvdd) AT={stop - 0.5 * HOLD:.6g}")
-        lines.append(f"meas tran b{number} FIND i(vvdd) AT={at:.6g}")
-        names = {"a": f"a{number}", "b": f"b{number}"}
+        lines.append(f"meas tran k_a{number} FIND k_power AT={stop - 0.5 * HOLD:.6g}")
+        lines.append(f"meas tran k_b{number} FIND k_power AT={at:.6g}")
+        names = {"a": f"k_a{number}", "b": f"k_b{number}"}
         for pin in outputs:
-            lines.append(f"meas tran v{number}_{pin} FIND v({pin}) AT={at:.6g}")
-            names[f"v_{pin}"] = f"v{number}_{pin}"
+            lines.append(f"meas tran k_v{number}_{pin} FIND v({pin}) AT={at:.6g}")
+            names[f"v_{pin}"] = f"k_v{number}_{pin}"
         lines.append(echo(f"state={number}", names))
     lines += ["quit", ".endc", ".end", ""]
     return text + "\n".join(lines)
 
 
 def read_leakage(cell, states, records, vdd, log="leakage"):
-    """Leakage of each state in pW, as VDD times the current drawn from VDD.
+    """Leakage of each state in pW: the power that every source gives, VDD and inputs.
 
-    ngspice counts a source's current into its positive node, so the current
-    drawn from VDD is -i(vvdd).
+    ngspice counts a source's current into its positive node, so a source at
+    v gives -v * i. An input that holds a transmission gate's far side draws
+    leakage through it, so the inputs count as well as VDD.
     """
     by_state = {}
     for record in records:
@@ -134,12 +136,12 @@ def read_leakage(cell, states, records, vdd, log="leakage"):
         record = by_state.get(number)
         if record is None:
             raise StaticError(f"{log}: no record of leakage state {number} ({when})")
-        drawn, earlier = -record["b"], -record["a"]
+        drawn, earlier = record["b"], record["a"]
         if drawn <= 0:
-            raise StaticError(f"{log}: state {when} draws {drawn:g} A from VDD, not a positive current")
-        if abs(drawn - earlier) > max(SETTLED * drawn, SETTLED_AMPS):
-            raise StaticError(f"{log}: state {when} has not settled ({earlier:g} A half-way, "
-                              f"{drawn:g} A at the end of its hold)")
+            raise StaticError(f"{log}: state {when} draws {drawn:g} W from its sources, not a positive power")
+        if abs(drawn - earlier) > max(SETTLED * drawn, SETTLED_AMPS * vdd):
+            raise StaticError(f"{log}: state {when} has not settled ({earlier:g} W half-way, "
+                              f"{drawn:g} W at the end of its hold)")
         expected = logic.outputs(cell, state["inputs"], state["stored"])
         for pin, level in expected.items():
             key = f"v_{pin.lower()}"
@@ -147,7 +149,7 @@ def read_leakage(cell, states, records, vdd, log="leakage"):
                 raise StaticError(f"{log}: state {when} has no level of {pin}")
             if not rail(record[key], level, vdd):
                 raise StaticError(f"{log}: in state {when} {pin} is {record[key]:g} V, not {int(level)}")
-        found.append({"when": when, "value": drawn * vdd * PW})
+        found.append({"when": when, "value": drawn * PW})
     return found
 
 
@@ -198,11 +200,12 @@ def capacitance_program(cell):
         arc = pin_arc(cell, pin)
         program = deck.program(cell, arc, arc.states[0])
         start = {**levels, **program.initial, **program.side}
-        segments.append(deck.Segment({name: level for name, level in start.items() if levels[name] != level}))
+        segments.append(deck.Segment({name: level for name, level in start.items() if levels[name] != level},
+                                     length="w"))
         levels = start
         for segment in program.segments:
             segments.append(deck.Segment(dict(segment.changes), output=segment.output,
-                                         direction=segment.direction))
+                                         direction=segment.direction, length="w"))
             if pin in segment.changes and segment.changes[pin] != levels[pin]:
                 edges.append((pin, len(segments), "rise" if segment.changes[pin] else "fall", segment))
             levels = {**levels, **segment.changes}
