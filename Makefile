@@ -53,6 +53,7 @@ extract: gds
 # Liberty at every corner from ngspice on the extracted netlists
 liberty: extract lef
 	$(PYTHON) -m tarn.characterise --extracted build/extracted --lef $(BUILD)/lef --out $(BUILD)/lib $(CELLS)
+	$(PYTHON) -m tarn.characterise.budget $(BUILD)/lib/core_seconds.csv
 
 library: gds lef verilog extract liberty
 

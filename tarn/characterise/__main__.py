@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tarn.cells import MODULES
-from tarn.characterise import constraints, kit, liberty, limits, logic, netlist, static, tables
+from tarn.characterise import budget, constraints, kit, liberty, limits, logic, netlist, static, tables
 
 GENERATOR = "tarn/characterise (python -m tarn.characterise)"
 
@@ -142,6 +142,8 @@ def main(argv=None):
         print(f"{plan.name:<14} {plan.corner.name:<6} {len(plan.jobs):>9} {plan.core_seconds:>12.1f}")
     total = sum(plan.core_seconds for plan in plans)
     print(f"{'total':<14} {'':<6} {sum(len(plan.jobs) for plan in plans):>9} {total:>12.1f}")
+    if not failures:
+        budget.write(Path(args.out) / "core_seconds.csv", plans)
     print(f"characterise: {time.time() - started:.0f} s on {args.jobs} workers")
     return 1 if failures else 0
 
