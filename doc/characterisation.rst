@@ -6,7 +6,120 @@
 Characterisation
 ================
 
-1. Verilog models
+1. Method
+=========
+
+``tarn/characterise`` (``make liberty``) writes the library's Liberty file of
+each corner from ngspice runs on the netlists that ``signoff extract`` writes
+to ``build/extracted``. These hold the devices and the Metal1 and wire
+capacitance (``parasitics = "c"``). ``parasitics = "rc"`` cannot extract a
+tapless cell, because Magic's resistance path does not join the wells, so the
+library is characterised and signed off on C-only netlists. The models are the
+kit's ``cornerMOSlv.lib`` sections of each corner, with the kit's OSDI PSP
+models. Each ngspice process runs one thread in its own folder under
+``build/char``, and as many processes run at once as the machine has cores.
+
+The corners are those of the specification, and every convention is read from
+the kit's Liberty file of the same corner, so that each figure compares point
+for point with ``sg13g2_stdcell``. The conventions are listed in the next
+table.
+
+========================= =====================================================
+Convention                Value
+========================= =====================================================
+Corners                   tt (mos_tt, 1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C)
+Delay                     50 % of the input to 50 % of the output
+Transition                20 % to 80 %, rise and fall
+Input waveform            a straight ramp, lasting the slew over 0.6
+Delay and energy tables   the kit's 7 x 7 index, slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF
+Constraint tables         the kit's 4 x 4 index of slews, 0.0186 to 2.5074 ns
+Header                    the kit's units, thresholds and defaults
+========================= =====================================================
+
+1.1 Arcs and side states
+------------------------
+
+The arcs follow from each cell's function table in ``tarn/cells``. An input
+whose effect on an output has one sense for every state of the other inputs
+gives one arc without a ``when``. An input with both senses, such as a select
+of ``tl_mux4_1``, gives one arc of each sense, whose ``when`` is the smallest
+cover of its side states (``!A2&A3&S1|!A0&A1&!S1``). The latch gives D to Q
+(combinational) and GATE to Q (rising_edge).
+
+Each arc takes the slowest side state that its ``when`` allows. Every allowed
+state is simulated once at one grid point (slew 0.3294 ns, load 0.0648 pF),
+and the state with the greatest delay is chosen for each output edge, the
+first of equal ones. The table is then swept in that state alone, and where
+the two edges choose different states each is swept in its own.
+
+1.2 Sweeps and step control
+---------------------------
+
+One ngspice process sweeps a whole table. Each point is a transient in which
+the input moves up and then down, so one point gives both edges. The
+latch's GATE arc writes a 1 and then a 0, with D set up in short segments
+between.
+
+Two probes at the smallest slew, one at the smallest and one at the largest
+load, give the output's delay and transition as lines in load. Each point's
+segment then holds its ramp and four times its expected delay and
+transition, and its maximum time step is a 25th of the expected transition,
+or of a 20th of the input ramp or half the expected delay where these are
+longer. ngspice breaks its step at the ramp's corners. Against runs with a
+tenth of that step, every delay and transition of ``tl_inv_1`` at tt lay
+within 0.4 %, and those of the latch's GATE arc within 1.0 % (the largest at
+0.3 pF).
+
+1.3 Energy, leakage and capacitance
+-----------------------------------
+
+The internal energy of an edge is the energy drawn from VDD over its segment,
+less the leakage of the states before and after it, and less the energy that
+charges the load where the output rises. The load's charge is integrated over
+the same time points as the supply's, which makes their step errors cancel.
+An input edge that pushes charge back into VDD through the gate overlap gives
+a small negative ``fall_power`` for ``tl_inv_1``, which a second deck shows too.
+
+Leakage is given for every input state, and in the latch for each closed
+state with either stored level. It is the power given by every source, VDD
+and the inputs, because an input that holds a transmission gate's far side
+supplies leakage through it. One transient walks through the states, holding
+each 1 ms, because the inner node of the latch's clocked inverter floats while
+its clock is off and settles over microseconds. ``cell_leakage_power`` is the
+mean of the states.
+
+Pin capacitance is the charge drawn from the pin's source over a rise or a
+fall, divided by VDD, with the pin ramped at the smallest slew, the output
+loaded with 0.001 pF, and the other inputs in the first side state of the
+pin's arc. In that state the MUX4's data pins drive the selected path of the
+tree and the buffer's input, 9 to 10 fF, while a data pin whose first-level
+gate is off shows about 1.3 fF.
+
+1.4 Setup, hold and pulse width
+-------------------------------
+
+The latch's setup and hold of D against GATE's falling edge, and the least
+high pulse of GATE, are found by bisection at each point of the 4 x 4 grid.
+Each point starts from the neighbouring point's answer and widens its step
+until one trial passes and another fails, then halves the bracket to 1 ps.
+The table holds the passing end plus a margin of 3 ps and 0.5 % of the
+point's larger slew. A setup passes when the latch stores the new D, with Q
+within 10 % of VDD of the new rail from 0.5 ns after the later edge to the end
+of the run. A hold passes when Q stays within 10 % of the old rail throughout.
+A pulse passes when it writes a 1 over a stored 0 and a 0 over a stored 1.
+Setup and hold of one D edge share one process, and each hold point starts
+from its setup point.
+
+1.5 Greatest load
+-----------------
+
+The ``max_capacitance`` of an output is the load at which its transition at
+the largest input slew reaches the library's ``max_transition`` (2.5074 ns,
+the kit's ``default_max_transition``), interpolated linearly in load, taken
+as the least over the output's transition tables, and the largest load of
+the index where no table reaches it.
+
+2. Verilog models
 =================
 
 The Verilog model of every cell (``verilog/NAME.v``) holds the cell's function
