@@ -10,22 +10,22 @@ from tarn.characterise import deck, kit, logic, spice, tables
 # Leakage walk: each step is held this long, read half-way and near its end.
 # The inner node of a clocked inverter's stack floats while its clock is off
 # and settles by leakage alone, over microseconds at tt.
-HOLD         = 1e-3
-LEAD         = 0.02
-SETTLED      = 0.02        # largest change between the two readings, as a share
-SETTLED_AMPS = 1e-14       # and in amperes, for currents near zero
+HOLD          = 1e-3
+LEAD          = 0.02
+SETTLED       = 0.02       # largest change between the two readings, as a share
+SETTLED_WATTS = 1e-14      # and in watts, for powers near zero
 
 # Capacitance walk: each edge gets a segment this long, and the maximum time
 # step is the input ramp over EDGE_STEPS. The charges of the central cells at
 # tt are then within 0.5 % of those at 25 steps.
-EDGE_WINDOW  = 2e-9
-EDGE_STEPS   = 12
+EDGE_WINDOW   = 2e-9
+EDGE_STEPS    = 12
 
 # An output level must lie within this share of its rail
-RAIL         = 0.1
+RAIL          = 0.1
 
-PW = 1e12
-PF = 1e12
+PW            = 1e12
+PF            = 1e12
 
 
 class StaticError(RuntimeError):
@@ -87,16 +87,22 @@ def leakage_program(cell, states):
 
 
 def leakage_deck(cell, ports, states, corner, conventions, netlist):
+    """The walk through every state; k_power is the power given by VDD and every input."""
     program, ends = leakage_program(cell, states)
     fast = conventions.slews[0] * 1e-9 / deck.ramp_share(conventions)
     text = deck.circuit(cell, ports, program, corner, netlist, fast)
+
+    # Power of the sources
+    # VSS and the loads' current probes sit at 0 V and give none
+    nodes = ["vdd"] + [pin.lower() for pin in cell.inputs]
+    power = " ".join(f"- v({node})*i(v{node})" for node in nodes)
 
     # Gear integration, because trapezoidal integration leaves the supply
     # current ringing by about 1 uA from step to step after an edge
     lines = [".options method=gear", ".control", "set noaskquit",
              f"alterparam w = {HOLD:.6g}", f"alterparam cl = {conventions.loads[0] * 1e-12:.6g}", "reset",
              f"tran {HOLD / 100:.6g} {(len(program.segments) + 0.3) * HOLD:.6g} 0 {HOLD / 20:.6g}",
-             "let k_power = " + " ".join(f"- v({node})*i(v{node})" for node in ["vdd"] + [pin.lower() for pin in cell.inputs])]
+             f"let k_power = {power}"]
     outputs = [pin.lower() for pin in cell.outputs]
     for number, (state, end) in enumerate(zip(states, ends)):
         stop = (end + 0.25) * HOLD
@@ -113,11 +119,14 @@ def leakage_deck(cell, ports, states, corner, conventions, netlist):
 
 
 def read_leakage(cell, states, records, vdd, log="leakage"):
-    """Leakage of each state in pW: the power that every source gives, VDD and inputs.
+    """Leakage of each state in pW: the power given by VDD and every input source.
 
-    ngspice counts a source's current into its positive node, so a source at
-    v gives -v * i. An input that holds a transmission gate's far side draws
-    leakage through it, so the inputs count as well as VDD.
+    Records a and b hold that power in W, read half-way through the state's
+    last step and near its end, positive when the cell draws it. ngspice
+    counts a source's current into its positive node, so a source at v gives
+    -v * i. An input held high feeds leakage through the transmission gates
+    that it drives and through gate oxide, so the inputs count as well as
+    VDD. An input held low gives none.
     """
     by_state = {}
     for record in records:
@@ -139,7 +148,7 @@ def read_leakage(cell, states, records, vdd, log="leakage"):
         drawn, earlier = record["b"], record["a"]
         if drawn <= 0:
             raise StaticError(f"{log}: state {when} draws {drawn:g} W from its sources, not a positive power")
-        if abs(drawn - earlier) > max(SETTLED * drawn, SETTLED_AMPS * vdd):
+        if abs(drawn - earlier) > max(SETTLED * drawn, SETTLED_WATTS):
             raise StaticError(f"{log}: state {when} has not settled ({earlier:g} W half-way, "
                               f"{drawn:g} W at the end of its hold)")
         expected = logic.outputs(cell, state["inputs"], state["stored"])
