@@ -19,6 +19,7 @@ VDD = 1.2
 
 INV = logic.cell(MODULES["tl_inv_1"])
 LATCH = logic.cell(MODULES["tl_cfglat_1"])
+MUX4 = logic.cell(MODULES["tl_mux4_1"])
 
 
 def extracted(name):
@@ -44,6 +45,15 @@ def run_case(folder, name, **fields):
 def printed(text):
     return {name.lower(): float(value) for name, value in
             re.findall(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\b", text, re.M)}
+
+
+def source_power(point, nodes):
+    """Power in pW given by the sources on these nodes at an operating point.
+
+    A source named v plus its node gives -v * i, because ngspice counts its
+    current into its positive node.
+    """
+    return sum(-point[f"v({node})"] * point[f"i(v{node})"] for node in nodes) * 1e12
 
 
 def devices(path):
@@ -105,9 +115,9 @@ def test_leakage_with_a_low_against_the_operating_point(inverter_tt, operating_p
     point = operating_points[0]
     state = next(state for state in leakage.states if state["when"] == "!A")
 
-    # VDD times the current drawn from VDD, within 2 %
-    supply = VDD * -point["i(vvdd)"] * 1e12
-    assert state["value"] == pytest.approx(supply, rel=0.02)
+    # power of VDD and A, within 2 %; A at 0 V gives none
+    assert point["v(a)"] == pytest.approx(0.0, abs=1e-6)
+    assert state["value"] == pytest.approx(source_power(point, ["vdd", "a"]), rel=0.02)
 
     # by device: off N drain currents plus the gate current that A sinks, within 10 %
     off = sum(abs(point[f"@n.xdut.{name}.n{model}[ide]"]) for name, _, model in devices(extracted("tl_inv_1"))
@@ -115,6 +125,18 @@ def test_leakage_with_a_low_against_the_operating_point(inverter_tt, operating_p
     by_device = VDD * (off + point["i(va)"]) * 1e12
     assert state["value"] == pytest.approx(by_device, rel=0.10)
     assert state["value"] > 1.5 * VDD * off * 1e12
+
+
+def test_leakage_with_a_high_against_the_operating_point(inverter_tt, operating_points):
+    """With A high, A feeds the devices' gate leakage as well as VDD."""
+    leakage, _, _ = inverter_tt
+    point = operating_points[1]
+    state = next(state for state in leakage.states if state["when"] == "A")
+    total = source_power(point, ["vdd", "a"])
+    assert state["value"] == pytest.approx(total, rel=0.02)
+
+    # A's share must stand clear of the 2 %, or the case cannot tell VDD alone from every source
+    assert source_power(point, ["a"]) > 0.05 * total
 
 
 def test_open_latch_leakage_against_the_operating_point(tmp_path):
@@ -129,10 +151,43 @@ def test_open_latch_leakage_against_the_operating_point(tmp_path):
     log = run_case(tmp_path, "static_latch_op.sp", netlist=path)
     parts = re.split(r"^POINT d=(\d)\s*$", log, flags=re.M)
     points = {int(parts[index]): printed(parts[index + 1]) for index in range(1, len(parts), 2)}
+    assert set(points) == {0, 1}, log[-2000:]
     values = {state["when"]: state["value"] for state in leakage.states}
     for level, when in ((0, "!D&GATE&!Q"), (1, "D&GATE&Q")):
         assert points[level]["v(q)"] == pytest.approx(VDD * level, abs=0.01)
-        assert values[when] == pytest.approx(VDD * -points[level]["i(vvdd)"] * 1e12, rel=0.02)
+        total = source_power(points[level], ["vdd", "d", "gate"])
+        assert values[when] == pytest.approx(total, rel=0.02)
+        assert source_power(points[level], ["d", "gate"]) > 0.05 * total
+
+
+def test_mux4_leakage_fed_by_its_inputs_against_the_operating_point(tmp_path):
+    """In A0&A1&A2&!A3&!S0&S1 the high inputs feed leakage through the
+    transmission gates into A3 and the inner nodes, about half of the whole.
+    VDD alone gives about 58 pW of the 109 pW."""
+    path = extracted("tl_mux4_1")
+    corner = kit.corner("tt")
+    ports = netlist.ports(path, MUX4.name, MUX4.inputs + MUX4.outputs)
+    assert ports == ["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"], "the case deck assumes this port order"
+    leakage = static.leakage(MUX4, ports, corner, path, tmp_path / "walk", [])
+    log = run_case(tmp_path, "static_mux4_op.sp", netlist=path)
+    assert "POINT" in log, log[-2000:]
+    point = printed(log.split("POINT", 1)[1])
+    assert point["v(x)"] == pytest.approx(VDD, abs=0.01)
+    value = next(state["value"] for state in leakage.states if state["when"] == "A0&A1&A2&!A3&!S0&S1")
+    inputs = ["a0", "a1", "a2", "a3", "s0", "s1"]
+    total = source_power(point, ["vdd"] + inputs)
+    assert value == pytest.approx(total, rel=0.05)
+    assert source_power(point, inputs) > 0.25 * total
+
+
+def test_leakage_deck_sums_vdd_and_every_input():
+    conventions = kit.conventions(kit.corner("tt"))
+    states = logic.leakage_states(MUX4)
+    text = static.leakage_deck(MUX4, ["A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"], states,
+                               kit.corner("tt"), conventions, extracted("tl_mux4_1"))
+    assert "let k_power = - v(vdd)*i(vvdd) - v(a0)*i(va0) - v(a1)*i(va1) - v(a2)*i(va2) " \
+           "- v(a3)*i(va3) - v(s0)*i(vs0) - v(s1)*i(vs1)\n" in text
+    assert text.count("FIND k_power") == 2 * len(states)
 
 
 def test_capacitance_of_a_against_the_devices(inverter_tt, operating_points):
@@ -221,24 +276,24 @@ STATES = logic.leakage_states(INV)
 
 
 def leak(state, drawn, earlier=None, output=None):
-    """A leakage record of the inverter drawing the given current from VDD."""
+    """A leakage record of the inverter drawing the given power, in W, from its sources."""
     level = {0: VDD, 1: 0.0}[state]
-    return {"state": state, "a": -(earlier if earlier is not None else drawn), "b": -drawn,
+    return {"state": state, "a": earlier if earlier is not None else drawn, "b": drawn,
             "v_y": level if output is None else output}
 
 
-def test_leakage_records_give_vdd_times_the_drawn_current():
-    found = static.read_leakage(INV, STATES, [leak(1, 30e-12), leak(0, 10e-12)], VDD)
+def test_leakage_records_give_the_drawn_power_in_pw():
+    found = static.read_leakage(INV, STATES, [leak(1, 36e-12), leak(0, 12e-12)], VDD)
     assert found == [{"when": "!A", "value": pytest.approx(12.0)}, {"when": "A", "value": pytest.approx(36.0)}]
 
 
 @pytest.mark.parametrize("records, message", [
     ([leak(0, 10e-12)], "no record of leakage state 1 (A)"),
-    ([leak(0, 10e-12), {"state": 1, "a": -1e-11}], "a record lacks b"),
+    ([leak(0, 10e-12), {"state": 1, "a": 1e-11}], "a record lacks b"),
     ([leak(0, 10e-12), leak(1, 30e-12), leak(1, 30e-12)], "state 1 is recorded twice"),
     ([leak(0, 10e-12), {**leak(1, 30e-12), "state": 2}], "record names state 2, not one of 0 to 1"),
     ([leak(0, 10e-12), {**leak(1, 30e-12), "state": 0.5}], "record names state 0.5"),
-    ([leak(0, 10e-12), {"state": 1, "a": -3e-11, "b": -3e-11}], "state A has no level of Y"),
+    ([leak(0, 10e-12), {"state": 1, "a": 3e-11, "b": 3e-11}], "state A has no level of Y"),
 ])
 def test_missing_and_garbled_leakage_records_fail(records, message):
     with pytest.raises(static.StaticError, match=re.escape(message)):
@@ -246,9 +301,9 @@ def test_missing_and_garbled_leakage_records_fail(records, message):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("RESULT state=1 a=-3e-11 b=failed", "b is 'failed', not a number"),
-    ("RESULT state=1 a=-3e-11 b=nan", "b is nan"),
-    ("RESULT state=1 a=-3e-11 b", "cannot read 'b'"),
+    ("RESULT state=1 a=3e-11 b=failed", "b is 'failed', not a number"),
+    ("RESULT state=1 a=3e-11 b=nan", "b is nan"),
+    ("RESULT state=1 a=3e-11 b", "cannot read 'b'"),
 ])
 def test_garbled_result_lines_fail(line, message):
     with pytest.raises(spice.SpiceError, match=re.escape(message)):
@@ -260,8 +315,10 @@ def test_garbled_result_lines_fail(line, message):
     (10e-12, 10e-12 * 1.021, False),
     (10e-12, 10e-12 * 0.981, True),
     (10e-12, 10e-12 * 0.979, False),
-    (0.1e-12, 0.1e-12 + 0.009e-12, True),       # near zero, within 0.01 pA
+    (0.1e-12, 0.1e-12 + 0.009e-12, True),       # near zero, within 0.01 pW
     (0.1e-12, 0.1e-12 + 0.011e-12, False),
+    (0.1e-12, 0.1e-12 - 0.009e-12, True),
+    (0.1e-12, 0.1e-12 - 0.011e-12, False),
 ])
 def test_leakage_must_have_settled(drawn, earlier, passes):
     records = [leak(0, drawn, earlier), leak(1, 30e-12)]
@@ -273,8 +330,8 @@ def test_leakage_must_have_settled(drawn, earlier, passes):
 
 
 @pytest.mark.parametrize("drawn", [0.0, -1e-12])
-def test_leakage_must_draw_from_vdd(drawn):
-    with pytest.raises(static.StaticError, match="not a positive current"):
+def test_leakage_must_be_a_drawn_power(drawn):
+    with pytest.raises(static.StaticError, match="!A draws .* W from its sources, not a positive power"):
         static.read_leakage(INV, STATES, [leak(0, drawn), leak(1, 30e-12)], VDD)
 
 
@@ -295,7 +352,7 @@ def test_latch_state_must_hold_its_stored_level():
     records = []
     for number, state in enumerate(states):
         level = logic.outputs(LATCH, state["inputs"], state["stored"])["Q"]
-        records.append({"state": number, "a": -5e-11, "b": -5e-11, "v_q": VDD * level})
+        records.append({"state": number, "a": 5e-11, "b": 5e-11, "v_q": VDD * level})
     static.read_leakage(LATCH, states, records, VDD)
     records[1]["v_q"] = 0.0                      # !D&!GATE with a stored 1 that was lost
     with pytest.raises(static.StaticError, match=r"in state !D&!GATE&Q Q is 0 V, not 1"):

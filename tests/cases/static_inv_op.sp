@@ -11,10 +11,10 @@ va   a   0 0
 .control
 op
 echo "POINT a=0"
-print i(vvdd) i(va) {probes}
+print v(vdd) v(a) i(vvdd) i(va) {probes}
 alter va dc = 1.2
 op
 echo "POINT a=1"
-print i(vvdd) i(va) {probes}
+print v(vdd) v(a) i(vvdd) i(va) {probes}
 .endc
 .end

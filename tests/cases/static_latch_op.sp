@@ -12,10 +12,10 @@ vd    d    0 0
 .control
 op
 echo "POINT d=0"
-print i(vvdd) v(q)
+print v(vdd) v(d) v(gate) i(vvdd) i(vd) i(vgate) v(q)
 alter vd dc = 1.2
 op
 echo "POINT d=1"
-print i(vvdd) v(q)
+print v(vdd) v(d) v(gate) i(vvdd) i(vd) i(vgate) v(q)
 .endc
 .end
