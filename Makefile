@@ -58,9 +58,10 @@ liberty: extract lef
 library: gds lef verilog extract liberty
 
 # Copies the rebuilt small views over the committed ones
-views: lef verilog liberty
+views: lef liberty
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory verilog
 	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------

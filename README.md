@@ -70,10 +70,11 @@ installed, and none of their files is copied into the repository.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and the specification rows |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty against ngspice and the specification rows |
 | OpenROAD (`openroad`) | pin access analysis of the LEF abstracts (`make access`) |
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
-| Magic, Netgen, ngspice | run by `signoff` |
+| Magic, Netgen | run by `signoff` |
+| ngspice | the characteriser, and run by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rules, models, decks and the kit cells compared against |
 | GNU make, Python 3.11 or newer with `venv` | builds and tests |
 
@@ -86,9 +87,19 @@ every cell, specification row and planted fault of the plan not built yet.
 
 The library is built with the command below. It writes the layouts to
 `build/gds/`, the LEF and Verilog views to `build/lef/` and `build/verilog/`,
-and the extracted netlists to `build/extracted/`.
+the extracted netlists to `build/extracted/`, and the Liberty files of the tt
+and ss corners to `build/lib/`.
 
     make library
+
+The Liberty files come from the project's own characteriser
+(`tarn/characterise`, also `make liberty`), which runs ngspice with the kit's
+models on the extracted netlists, one thread a run and as many runs at once as
+the machine has cores. It prints the core-seconds it spent for each cell and
+corner and checks the estimate for the whole first-release library against
+its budget of 2,400 core-seconds. The method is described in
+`doc/characterisation.rst`. The Verilog models take their `specify` delays
+and limits from the committed tt Liberty file.
 
 The tests and the sign-off run with the next command, which builds first,
 then runs pytest, then the hit-point count, then `signoff run
@@ -112,8 +123,10 @@ of 0.48 um, and Metal3 tracks at a y offset of 0 and a pitch of 0.42 um,
 both from a core origin on the site grid. A pin with fewer than two fails.
 Access points that OpenROAD places between the tracks are not counted.
 
-`make views` copies the rebuilt LEF and Verilog over the committed ones in
-`lef/` and `verilog/`, which `signoff` compares with each fresh build. Use
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed
+ones in `lef/`, `lib/` and `verilog/`, which `signoff` compares with each fresh
+build. The Verilog models are written from the committed Liberty, so `make
+views` copies the Liberty first. Use
 `make gds` to remake the layouts alone.
 
 The rule values, layer numbers, drawing grid and routing pitches are read
@@ -158,9 +171,9 @@ The folders are laid out as shown in the table.
 
 | Folder | Contents |
 |---|---|
-| `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers |
+| `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers, characteriser |
 | `cells/` | schematics, written directly |
-| `lef/`, `verilog/` | committed views, each naming its generator |
+| `lef/`, `lib/`, `verilog/` | committed views, each naming its generator |
 | `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |
 | `doc/` | template study, review table and tile requirements |
