@@ -15,6 +15,7 @@ from tarn.template import TEMPLATE
 SITE = "TarnSite"
 SITE_FILE = "tarn_site.lef"
 TAPS = ("tl_tap_1",)
+FILLERS = ("tl_fill_1",)
 
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "T": "OUTPUT TRISTATE"}
@@ -362,9 +363,22 @@ def site_lef():
     return "\n".join(lines) + "\n"
 
 
-def macro_lef(abstract, ports, taps=TAPS):
+def macro_class(name, ports, taps=TAPS, fillers=FILLERS):
+    """LEF class of a macro, or LefError for a role that the cell cannot take."""
+    if name in taps and name in fillers:
+        raise LefError(f"{name} is named both as a well tap and as a filler")
+    if name in fillers:
+        signals = [port.name for port in ports if port.name not in USES]
+        if signals:
+            raise LefError(f"the filler {name} has the signal pins {', '.join(signals)}; "
+                           f"a CORE SPACER carries only {' and '.join(USES)}")
+        return "CORE SPACER"
+    return "CORE WELLTAP" if name in taps else "CORE"
+
+
+def macro_lef(abstract, ports, taps=TAPS, fillers=FILLERS):
     name = abstract.name
-    kind = "CORE WELLTAP" if name in taps else "CORE"
+    kind = macro_class(name, ports, taps, fillers)
     lines = header(f"{name}.lef", f"LEF abstract of {name}", f"the layout {name}.gds and the schematic {name}.spice")
     lines += [
         f"MACRO {name}",
@@ -404,7 +418,7 @@ def macro_lef(abstract, ports, taps=TAPS):
     return "\n".join(lines) + "\n"
 
 
-def cell_lef(name, gds, schematics, taps=TAPS):
+def cell_lef(name, gds, schematics, taps=TAPS, fillers=FILLERS):
     """LEF text of one cell, or LefError with every fault found."""
     schematic = schematics / f"{name}.spice"
     faults, abstract, ports = [], None, None
@@ -423,7 +437,7 @@ def cell_lef(name, gds, schematics, taps=TAPS):
             faults += error.faults
     if faults:
         raise LefError(faults)
-    return macro_lef(abstract, ports, taps)
+    return macro_lef(abstract, ports, taps, fillers)
 
 
 # ------------------------------------------------------------------------------
@@ -436,6 +450,7 @@ def main(argv=None):
     parser.add_argument("--schematics", type=Path, default=Path("cells"), help="folder of NAME.spice schematics")
     parser.add_argument("--out", type=Path, default=Path("build/lef"), help="folder for the LEF files")
     parser.add_argument("--tap", action="append", help=f"a well tap cell (default {', '.join(TAPS)})")
+    parser.add_argument("--filler", action="append", help=f"a filler cell (default {', '.join(FILLERS)})")
     parser.add_argument("cells", nargs="*", help="cells to write (default every layout in --gds)")
     args = parser.parse_args(argv)
 
@@ -444,11 +459,12 @@ def main(argv=None):
         print(f"tarn.lef: no layouts in {args.gds}", file=sys.stderr)
         return 1
     taps = tuple(args.tap) if args.tap else TAPS
+    fillers = tuple(args.filler) if args.filler else FILLERS
 
     written, failed = {}, False
     for name in names:
         try:
-            written[f"{name}.lef"] = cell_lef(name, args.gds, args.schematics, taps)
+            written[f"{name}.lef"] = cell_lef(name, args.gds, args.schematics, taps, fillers)
         except LefError as error:
             failed = True
             for fault in error.faults:

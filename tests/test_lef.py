@@ -263,6 +263,43 @@ def test_library_tap_by_default(tmp_path):
     assert "  CLASS CORE WELLTAP ;\n" in macro((out / "tl_tap_1.lef").read_text(), "tl_tap_1")
 
 
+def filler(name="lef_fill_1"):
+    cell = Drawing(name, sites=1)
+    cell.frame()
+    return cell
+
+
+def test_filler_named_on_command_line(tmp_path):
+    status, out = run(tmp_path, [filler(), inverter()], extra=["--filler", "lef_fill_1"])
+    assert status == 0
+    body = macro((out / "lef_fill_1.lef").read_text(), "lef_fill_1")
+    assert "  CLASS CORE SPACER ;\n" in body
+    assert "  SIZE 0.48 BY 2.1 ;\n" in body
+    assert "  SITE TarnSite ;\n" in body
+    assert re.findall(r"^  PIN (\S+)$", body, re.M) == ["VDD", "VSS"]
+    assert "USE POWER ;\n    SHAPE ABUTMENT ;" in pin(body, "VDD")
+    assert "USE GROUND ;\n    SHAPE ABUTMENT ;" in pin(body, "VSS")
+    assert obstructions(body) == {}
+    assert "  CLASS CORE ;\n" in macro((out / "lef_inv_1.lef").read_text(), "lef_inv_1")
+
+
+def test_library_filler_by_default(tmp_path):
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    for case, name in (("lef_fill_1", "tl_fill_1"), ("lef_tap_1", "tl_tap_1")):
+        text = (CASES / f"{case}.spice").read_text().replace(case, name)
+        (schematics / f"{name}.spice").write_text(text)
+    status, out = run(tmp_path, [filler("tl_fill_1"), tap("tl_tap_1")], schematics=schematics)
+    assert status == 0
+    assert "  CLASS CORE SPACER ;\n" in macro((out / "tl_fill_1.lef").read_text(), "tl_fill_1")
+    assert "  CLASS CORE WELLTAP ;\n" in macro((out / "tl_tap_1.lef").read_text(), "tl_tap_1")
+
+
+def test_committed_filler_and_tap_classes():
+    assert "  CLASS CORE SPACER ;\n" in macro((ROOT / "lef" / "tl_fill_1.lef").read_text(), "tl_fill_1")
+    assert "  CLASS CORE WELLTAP ;\n" in macro((ROOT / "lef" / "tl_tap_1.lef").read_text(), "tl_tap_1")
+
+
 def test_three_state_pin_with_two_shapes(tmp_path):
     status, out = run(tmp_path, [buffer()])
     assert status == 0
@@ -589,6 +626,16 @@ def test_rails_swapped(tmp_path, capsys):
     cell.rail("VSS", HEIGHT)
     error = fails(tmp_path, capsys, [cell], "has no VSS rail")
     assert "has no VDD rail" in error
+
+
+def test_filler_with_signal_pins(tmp_path, capsys):
+    fails(tmp_path, capsys, [inverter()], "the filler lef_inv_1 has the signal pins A, Y",
+          extra=["--filler", "lef_inv_1"])
+
+
+def test_cell_named_tap_and_filler(tmp_path, capsys):
+    fails(tmp_path, capsys, [filler()], "lef_fill_1 is named both as a well tap and as a filler",
+          extra=["--filler", "lef_fill_1", "--tap", "lef_fill_1"])
 
 
 def test_one_bad_cell_writes_nothing(tmp_path, capsys):
