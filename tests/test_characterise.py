@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+import tarn.liberty
 from tarn.cells import MODULES
 from tarn.characterise import kit, liberty, logic, spice
 from tarn.characterise.__main__ import main
@@ -214,6 +215,31 @@ def test_the_command_fails_on_a_missing_netlist(tmp_path, capsys):
                    "--lef", str(ROOT / "lef"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
     assert status == 1
     assert "extracted netlist of tl_inv_1 is missing" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_cells_without_pins_are_kept_out_of_use(tmp_path):
+    status = main(["tl_fill_1", "tl_tap_1", "--corner", "tt", "--extracted", str(tmp_path / "absent"),
+                   "--lef", str(ROOT / "lef"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 0
+    library = tarn.liberty.read(tmp_path / "lib" / "tarn_lattice_tt_1p20V_25C.lib")
+    filler, tap = library.child("cell", "tl_fill_1"), library.child("cell", "tl_tap_1")
+
+    # one site of 0.48 by 2.10 um, and two
+    assert float(filler.get("area")) == pytest.approx(0.48 * 2.10)
+    assert float(tap.get("area")) == pytest.approx(0.96 * 2.10)
+    for cell in (filler, tap):
+        assert cell.get("dont_touch") == "true" and cell.get("dont_use") == "true"
+        assert cell.children("pin") == [] and cell.get("cell_leakage_power") is None
+    assert filler.get("is_filler_cell") == "true"
+    assert tap.get("is_filler_cell") is None
+
+
+def test_a_cell_without_pins_needs_its_lef(tmp_path, capsys):
+    status = main(["tl_fill_1", "--corner", "tt", "--lef", str(tmp_path / "absent"),
+                   "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "tl_fill_1.lef: LEF abstract is missing" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
 
 

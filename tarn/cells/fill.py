@@ -9,6 +9,7 @@ SITES = 1
 
 FUNCTION = {}
 PINS = {}
+ATTRIBUTES = {"is_filler_cell": "true"}
 
 
 def build(layout):

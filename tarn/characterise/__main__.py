@@ -26,7 +26,8 @@ class Plan:
         self.data = {"name": name, "logic": None, "area": liberty.area(Path(lef) / f"{name}.lef")}
         self.netlist = Path(extracted) / f"{name}.spice"
         if not self.module.PINS:
-            self.data["attributes"] = {"dont_touch": "true", "dont_use": "true"}
+            self.data["attributes"] = {"dont_touch": "true", "dont_use": "true",
+                                       **getattr(self.module, "ATTRIBUTES", {})}
             self.logic = None
             return
         self.logic = logic.cell(self.module)
