@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_fill.py : filler bench on stand-in netlists, short fault
+# tests/test_fill.py : filler bench on stand-in netlists, planted faults
 # ==============================================================================
 
 import re
@@ -12,7 +12,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "fill_rails.sp"
-PATCH = ROOT / "tests" / "faults" / "fill_rails_short.patch"
+FAULTS = ROOT / "tests" / "faults"
+SHORT = FAULTS / "fill_rails_short.patch"
+PLATE = FAULTS / "fill_floating_plate.patch"
 VDD = 1.2
 
 # Limits of the rows fill_leak, fill_coupling and fill_rails in signoff/tarn.toml
@@ -150,31 +152,20 @@ def test_missing_filler_fails(tmp_path):
 # Planted fault
 # ------------------------------------------------------------------------------
 
-def patched_copy(folder):
-    text = PATCH.read_text()
+def patched_copy(folder, patch):
+    text = patch.read_text()
     assert text.splitlines()[0].startswith("Deliberate test bug")
     if shutil.which("patch") is None:
         pytest.fail("the patch tool is missing, so the fault cannot be checked")
-    (folder / "tarn").mkdir()
     for name in ("tarn", "cells"):
-        shutil.copytree(ROOT / name, folder / name, dirs_exist_ok=True,
-                        ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return text
 
 
-def test_fault_patch_adds_one_metal1_bar(tmp_path):
-    text = patched_copy(tmp_path)
-    removed = [line for line in text.splitlines() if line.startswith("-") and not line.startswith("---")]
-    added = [line for line in text.splitlines() if line.startswith("+") and not line.startswith("+++")]
-    assert all("draw_row_frame" in line for line in removed)
-    assert sum("drawing.box(layers.METAL1" in line for line in added) == 1
-    assert all("layers." not in line or "layers.METAL1" in line for line in added)
-
-
-def test_fault_shorts_the_rails(tmp_path):
-    patched_copy(tmp_path)
+def metal1_pieces(folder):
+    """Merged Metal1 of tl_fill_1 as built from the sources in folder."""
     probe = (
         "import klayout.db as db\n"
         "from tarn import layers\n"
@@ -184,8 +175,30 @@ def test_fault_shorts_the_rails(tmp_path):
         "metal = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.METAL1))).merged()\n"
         "print('pieces', metal.count())\n"
     )
-    for folder in (ROOT, tmp_path):
-        done = subprocess.run([sys.executable, "-c", probe], cwd=folder, capture_output=True, text=True, timeout=120)
-        assert done.returncode == 0, done.stderr
-        pieces = int(re.search(r"pieces (\d+)", done.stdout).group(1))
-        assert pieces == (2 if folder == ROOT else 1), (folder, done.stdout)
+    done = subprocess.run([sys.executable, "-c", probe], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return int(re.search(r"pieces (\d+)", done.stdout).group(1))
+
+
+@pytest.mark.parametrize("patch", [SHORT, PLATE])
+def test_fault_patch_adds_one_metal1_box(tmp_path, patch):
+    text = patched_copy(tmp_path, patch)
+    removed = [line for line in text.splitlines() if line.startswith("-") and not line.startswith("---")]
+    added = [line for line in text.splitlines() if line.startswith("+") and not line.startswith("+++")]
+    assert all("draw_row_frame" in line for line in removed)
+    assert sum("drawing.box(layers.METAL1" in line for line in added) == 1
+    assert all("layers." not in line or "layers.METAL1" in line for line in added)
+
+
+def test_clean_filler_has_two_rails():
+    assert metal1_pieces(ROOT) == 2
+
+
+def test_short_fault_joins_the_rails(tmp_path):
+    patched_copy(tmp_path, SHORT)
+    assert metal1_pieces(tmp_path) == 1
+
+
+def test_plate_fault_floats_between_the_rails(tmp_path):
+    patched_copy(tmp_path, PLATE)
+    assert metal1_pieces(tmp_path) == 3
