@@ -127,7 +127,8 @@ and a ``specify`` block of delays and timing checks. ``tarn/verilog.py``
 writes both, the function from the cell's table in ``tarn/cells`` and the
 specify block from the cell's group in the tt Liberty file, when it is given
 that file with ``--liberty``. Without it the models carry no specify block. A
-cell without pins (``tl_tap_1``) needs no Liberty group and gets no block.
+cell without pins (``tl_tap_1``, ``tl_fill_1``) needs no Liberty group and gets
+no block.
 
 Every number in a specify block is one entry of one Liberty table, in ns at
 ``timescale 1ns / 1ps``, rounded to the nearest picosecond with halves away

@@ -25,12 +25,13 @@ cell for comparison.
 | `tl_mux4_1` | X = A[S1 S0] | every device N 0.30/0.13 or P 0.34/0.13 | 24 | 24.1920 | `sg13g2_mux4_1` | 38.1024 |
 | `tl_tap_1` | NWell and substrate ties | none | 2 | 2.0160 | none | |
 | `tl_cfglat_1` | latch, Q follows D while GATE is high | N and P 0.30/0.13, Q buffer N 0.50/0.13 and P 0.70/0.13, each as two parallel fingers | 10 | 10.0800 | `sg13g2_dlhq_1` | 30.8448 |
+| `tl_fill_1` | filler | none | 1 | 1.0080 | `sg13g2_fill_1` | 1.8144 |
 
 Areas are those of the cell boundary, as in the kit's LEF. The specification
 rows such as `inv_1_area` are judged by `signoff` on the bounding box of every
 drawn shape, which includes the halves of the rails beyond the boundary
-(width by 2.40 um): 4.608 um2 for `tl_inv_1`, 11.52 um2 for `tl_cfglat_1` and
-27.648 um2 for `tl_mux4_1`.
+(width by 2.40 um): 4.608 um2 for `tl_inv_1`, 11.52 um2 for `tl_cfglat_1`,
+27.648 um2 for `tl_mux4_1` and 1.152 um2 for `tl_fill_1`.
 
 `tl_cfglat_1` is a static latch: a transmission gate writes the storage node
 while GATE is high, and a clocked inverter closes the loop while GATE is low.
@@ -59,9 +60,19 @@ between the rails) and `tap_rails` (at least 10 aF of coupling) hold the
 rails themselves. No figure shows current through the ties, because the
 netlist has no well junction.
 
-The rest of the plan (flip-flop, MUX2, tri-state buffer, buffer, tie cells,
-filler and the switch-box tile) is not built yet and stands in
-`signoff/pending`.
+`tl_fill_1` is one site of the row frame (rails, NWell, the pSD band and
+DigiBnd) with no device. Its LEF class is CORE SPACER, which OpenROAD's
+`filler_placement` takes as a filler, and the characteriser marks its Liberty
+group `is_filler_cell` besides `dont_touch` and `dont_use`, as the kit does
+for `sg13g2_fill_1`. Its bench `benches/fill_rails.sp` stands in for the logic
+and arc checks. The rows `fill_leak` (at most 1 pA between the rails),
+`fill_coupling` (at most 20 aF between the rails at 1 MHz, against 14 aF for
+the drawn frame) and `fill_rails` (at least 20 aF from each rail to the
+substrate) bound what the filler adds. A layout that shorts the rails cannot
+be extracted, so it is caught by LVS before any bench runs.
+
+The rest of the plan (flip-flop, MUX2, tri-state buffer, buffer, tie cells
+and the switch-box tile) is not built yet and stands in `signoff/pending`.
 
 ## 2. Tools
 
