@@ -14,7 +14,7 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract liberty library views study test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim test signoff pending check clean
 
 all: library
 
@@ -85,6 +85,21 @@ study: $(SETUP)
 	        --out $$out/signoff > $$out/signoff.txt; \
 	done; \
 	$(PYTHON) -m tarn.height $(STUDY)
+
+# ------------------------------------------------------------------------------
+# Switch-box tile
+# ------------------------------------------------------------------------------
+
+TILE := block/switchbox.toml
+
+tile-netlist: $(SETUP)
+	$(PYTHON) -m block.switchbox --tile $(TILE) --out $(BUILD)/block/switchbox.v
+	$(PYTHON) -m block.switchbox --tile $(TILE) --cells stdcell --out $(BUILD)/block/switchbox_stdcell.v
+
+# Testbench in Icarus Verilog on both netlists, the library's also with -gspecify
+tile-sim: tile-netlist
+	$(PYTHON) -m block.simulate --tile $(TILE) --netlist $(BUILD)/block/switchbox.v \
+	    --kit-netlist $(BUILD)/block/switchbox_stdcell.v --out $(BUILD)/block/sim
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
