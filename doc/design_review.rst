@@ -131,10 +131,11 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        is held to 5 uA from every start state of the bits.
      - Power-up bench with the locked row ``tile_powerup`` at tt and ss.
        Bitstream generator tests with two enabled drivers and with none.
-     - Open, built by the issue "Switch-box tile placed and routed by
-       OpenROAD, signed off by the routed check". The gating and the bench
-       also need ``tl_mux2_1`` and ``tl_ebufn_1``, which no open issue
-       builds yet.
+     - Open. The tile has no long line yet, because the gating and the bench
+       need ``tl_mux2_1`` and ``tl_ebufn_1``, which no open issue builds
+       yet. As far as the cells exist, ``block/bitstream.py`` refuses two
+       paths onto one outgoing track (``tests/test_bitstream.py``) and
+       writes every frame, so no select is left at its power-up value.
    * - R6
      - ORFS synthesis runs a Yosys check that stops on a net with two
        tri-state drivers. The tile then has no routed database, and the
@@ -145,8 +146,9 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        long line has two or more ``tl_ebufn_1`` drivers.
      - The tile flow in CI and the routed check of ``signoff run``.
      - Open, built by the issue "Switch-box tile placed and routed by
-       OpenROAD, signed off by the routed check". The line with two drivers
-       needs ``tl_ebufn_1``.
+       OpenROAD, signed off by the routed check". ``make tile-netlist``
+       writes the mapped netlist (``block/switchbox.py``). The line with two
+       drivers needs ``tl_ebufn_1``.
    * - R7
      - signoff's arcs check does not simulate three-state disable arcs. A
        characteriser that wrote the 1 to Z delay into cell_rise (0 to Z in

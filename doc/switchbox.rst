@@ -10,59 +10,163 @@ Switch-box tile
 =========
 
 The switch-box tile shows that the library's cells place and route in a real
-block. It is not built yet. It will be built by the issue "Switch-box tile
-placed and routed by OpenROAD, signed off by the routed check", and its
-CFG_DONE gating needs ``tl_mux2_1`` and ``tl_ebufn_1``, which no open issue
-builds yet. This description holds the rules that the tile must meet.
+block. ``block/switchbox.py`` writes it as a mapped structural Verilog netlist
+from a tile description (``block/switchbox.toml``), which gives the number of
+tracks on each of the four sides N, E, S and W. Each side has four incoming
+and four outgoing tracks. Every outgoing track is driven by a ``tl_mux4_1``
+whose four inputs are incoming tracks of the other three sides, and its two
+selects are held by ``tl_cfglat_1`` bits. The bits are written through the
+frame data and frame strobe ports, so a bitstream is a sequence of frames.
+``tl_inv_1`` buffers each frame strobe, and ``tl_tap_1`` and ``tl_fill_1`` are
+placed by the flow. The generator reads the cell list of
+``signoff/tarn.toml`` and stops on any row cell of class CORE that has no
+role in the tile, because the routed check needs every row cell placed, so
+the tile grows with the library.
 
-``block/switchbox.py`` writes the tile as a mapped structural Verilog netlist.
-Each side has four tracks. Every outgoing track is driven by a ``tl_mux4_1``
-from tracks of the other sides, and its selects are held by ``tl_cfglat_1``
-bits. The bits are loaded from a scan chain of ``tl_cfgff_1`` by a load
-strobe, or through frame data and frame strobe ports until ``tl_cfgff_1``
-exists. Long lines are driven through ``tl_ebufn_1``, and at least one long
-line has two or more of them. ``tl_mux2_1``, ``tl_buf_1``, ``tl_inv_1``, the
-tie cells, ``tl_tap_1`` and ``tl_fill_1`` serve in their ordinary roles, and
-every row cell of the library is placed in the tile. The same generator can
-emit the tile from ``sg13g2_stdcell`` cells, so that area, wire length and hop
-delay are compared with the kit's at block level.
+The tile of four tracks a side holds the instances in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Cell
+     - Count
+     - Role
+   * - ``tl_mux4_1``
+     - 16
+     - one for each outgoing track
+   * - ``tl_cfglat_1``
+     - 32
+     - S0 and S1 of each MUX4
+   * - ``tl_inv_1``
+     - 8
+     - two in series on each frame strobe
+
+The long lines, their ``tl_ebufn_1`` drivers, the CFG_DONE gating of
+section 3, the scan chain of ``tl_cfgff_1`` and the tie cells come once those
+cells exist. Until then the tile has no long line and no CFG_DONE input.
+
+A description with a side missing, a track count that is zero, negative or
+not a whole number, sides of different counts or an unknown side is refused
+with a message that names the side. ``block/switchbox.py --cells stdcell``
+writes the same tile from ``sg13g2_mux4_1``, ``sg13g2_dlhq_1`` and
+``sg13g2_inv_1``, whose pins are read from the kit's Verilog models under
+``$PDK_ROOT``, so that area, wire length and hop delay can be compared with
+the kit's at block level.
+
+1.1 Connection pattern
+----------------------
+
+The pattern is disjoint, with one added input. Track t of each side reaches
+track t of the other three sides, and the fourth input takes the opposite
+side's next track, so that a signal going straight across can change track.
+Each incoming track feeds four MUX4 inputs and none is left unused. The
+inputs of the MUX4 that drives outgoing track t of a side are given in the
+next table, with T tracks a side and the sides in the clockwise order N, E,
+S, W.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Input
+     - S1 S0
+     - Incoming track
+   * - A0
+     - 0 0
+     - opposite side, track t
+   * - A1
+     - 0 1
+     - the side that follows clockwise, track t
+   * - A2
+     - 1 0
+     - the side that precedes clockwise, track t
+   * - A3
+     - 1 1
+     - opposite side, track (t + 1) mod T
+
+For example, N_OUT[0] takes S_IN[0], E_IN[0], W_IN[0] and S_IN[1]. With one
+track a side, A3 repeats A0.
+
+1.2 Configuration bits
+----------------------
+
+The latches form a grid of 2T rows and four columns. The latch of row r and
+column c has D = FRAME_DATA[r] and GATE from FRAME_STROBE[c] through two
+``tl_inv_1``. Column c holds the selects of side c (N 0, E 1, S 2, W 3), and
+rows 2t and 2t + 1 hold S0 and S1 of track t. One frame is therefore one
+side's selects. The inverters bound the slew on the GATE pins of the
+column's eight latches (19 fF of pin capacitance at tt), which the latch's
+setup time needs (``release1:cfglat:slow-gate``).
+
+A frame is written by setting FRAME_DATA and then pulsing FRAME_STROBE[c]
+high. The latches are transparent while the strobe is high and hold once it
+falls. FRAME_DATA must be held past the fall of the strobe by the delay of
+the two inverters. The testbench's timing is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Time
+   * - FRAME_DATA set before the strobe rises
+     - 2 ns
+   * - FRAME_STROBE[c] high
+     - 4 ns
+   * - FRAME_DATA held after the strobe falls
+     - 2 ns
 
 2. Ports
 ========
 
-The tile's ports are listed in the next table.
+The tile's ports are listed in the next table, for T tracks a side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 60
+   :widths: 34 12 54
 
    * - Port
      - Direction
      - Function
-   * - N_IN, E_IN, S_IN, W_IN [3:0]
+   * - N_IN, E_IN, S_IN, W_IN [T-1:0]
      - input
      - incoming tracks of each side
-   * - N_OUT, E_OUT, S_OUT, W_OUT [3:0]
+   * - N_OUT, E_OUT, S_OUT, W_OUT [T-1:0]
      - output
      - outgoing tracks, each from a ``tl_mux4_1``
+   * - FRAME_DATA [2T-1:0]
+     - input
+     - one row of configuration bits
+   * - FRAME_STROBE [3:0]
+     - input
+     - writes one column of configuration bits while high
+   * - VDD, VSS
+     - supply
+     - Metal1 rails joined by the power grid
+
+The ports that the planned cells add are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Port
+     - Direction
+     - Function
    * - LONG
      - inout
      - long lines, one bit for each, driven through ``tl_ebufn_1``
    * - CFG_DONE
      - input
      - low from power-up until the bitstream is loaded
-   * - FRAME_DATA, FRAME_STROBE
-     - input
-     - writes the configuration bits until ``tl_cfgff_1`` exists
    * - SCAN_IN, SCAN_EN, CLK, LOAD
      - input
-     - scan chain of ``tl_cfgff_1`` and the load strobe into the latches
+     - scan chain of ``tl_cfgff_1`` and the load strobe into the latches,
+       in place of the frame ports
    * - SCAN_OUT
      - output
      - end of the scan chain
-   * - VDD, VSS
-     - supply
-     - Metal1 rails joined by the power grid
 
 3. Long lines and CFG_DONE
 ==========================
@@ -93,18 +197,48 @@ section 5 shows it.
 4. Bitstream generator
 ======================
 
-After CFG_DONE rises, exactly one driver of each long line must be enabled.
-The bitstream generator counts the enabled drivers of every long line and
-refuses any bitstream in which a count is not exactly one, naming the line and
-its count. A line that the user's design leaves unused would otherwise have no
-enabled driver and float for as long as the configuration holds. On such a
-line the generator enables the designated driver and gives it a defined data
-source.
+``block/bitstream.py`` writes the bitstream for a stated set of paths. A path
+file holds one path a line, written ``N_IN[0] -> E_OUT[0]``, and ``#`` starts
+a comment. The generator writes every frame, so no bit is left at its
+power-up value, and an outgoing track without a path takes A0. One incoming
+track may drive several outgoing tracks. The generator refuses a path that
+the pattern of section 1.1 cannot make, two paths onto one outgoing track, a
+track past the tile's count and a garbled line, each with a message that
+names the line and the tracks.
 
-Its tests must include a bitstream with two enabled drivers on one line and a
-bitstream with none, each refused with a clear message, and a design with an
-unused line, whose bitstream enables the designated driver. A Verilog
-testbench loads fixed bitstreams and checks every configured path. Until the
+The bitstream file lists the frames in writing order as ``frame C DATA``,
+with FRAME_DATA most significant bit first, and then the configured paths as
+``path IN OUT`` for the testbench, where a track's line number is its side
+number times T plus its track. The frames for N_IN[0] to E_OUT[0] are shown
+in the next table. E_OUT[0] takes N_IN[0] on A2, so S1 of track 0 (row 1 of
+column 1) is set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Frame
+     - FRAME_DATA
+   * - 0 (N)
+     - 00000000
+   * - 1 (E)
+     - 00000010
+   * - 2 (S)
+     - 00000000
+   * - 3 (W)
+     - 00000000
+
+Once long lines exist, exactly one driver of each long line must be enabled
+after CFG_DONE rises. The bitstream generator must then count the enabled
+drivers of every long line and refuse any bitstream in which a count is not
+exactly one, naming the line and its count. A line that the user's design
+leaves unused would otherwise have no enabled driver and float for as long
+as the configuration holds. On such a line the generator must enable the
+designated driver and give it a defined data source.
+
+Its tests must then include a bitstream with two enabled drivers on one line
+and a bitstream with none, each refused with a clear message, and a design
+with an unused line, whose bitstream enables the designated driver. Until the
 generator holds the rule, the case stands in ``signoff/pending`` as
 ``release1:case:unused-line-floats``.
 
@@ -185,9 +319,76 @@ must handle each of them.
      - The generator places every row cell, and the tile grows with the
        library.
 
-7. Status
+7. Testbench
+============
+
+``block/switchbox_tb.v`` is an Icarus Verilog 13 testbench (``-g2012``) on
+the cells' Verilog models. It loads each bitstream of a fixed set through the
+frame ports, one after the other without a reset, so that every select bit
+is written both ways. After each load it drives 32 random vectors on every
+incoming track from a fixed seed, checks every configured path on each, and
+fails on any outgoing track that is not 0 or 1. It then toggles the input of
+each path and reports the rise and fall delay to its output. The set, in
+writing order, is listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Path file
+     - Paths
+     - Content
+   * - ``straight``
+     - 16
+     - every outgoing track from A0
+   * - ``shifted``
+     - 16
+     - every outgoing track from A3
+   * - ``following``
+     - 16
+     - every outgoing track from A1
+   * - ``preceding``
+     - 16
+     - every outgoing track from A2
+   * - ``mixed``
+     - 8
+     - two inputs fanned out to two tracks each, and four single hops
+
+The first four sets make every connection of the pattern. The testbench runs
+with ``make tile-sim``, which writes both netlists (``make tile-netlist``)
+and runs the three cases in the next table. A run that cannot compile, prints
+a line that is not one of the testbench's records, runs fewer bitstreams than
+given, or reports an error fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Netlist and models
+   * - ``tarn``
+     - library tile on ``verilog/``, zero delay
+   * - ``tarn_specify``
+     - library tile on ``verilog/`` with ``-gspecify``. Every path delay
+       equals the ``tl_mux4_1`` model's arc from its A pin to X (0.407 to
+       0.417 ns rising, 0.313 to 0.318 ns falling at tt).
+   * - ``stdcell``
+     - kit tile on the kit's Verilog models, zero delay. Their specify
+       delays are all zero, so no ``-gspecify`` run is made.
+
+Icarus Verilog ignores ``$setuphold`` and ``$width``, so a frame written
+against the latch's setup or hold is not flagged
+(``release1:verilog:timing-checks``). The tests in
+``tests/test_tile_bench.py`` run the testbench, and a deliberately wrong
+bitstream (``tests/cases/switchbox/wrong.bits``) must fail it. The fault
+``bitstream_selects_swapped`` swaps S0 and S1 in the bitstream writer and is
+caught by the same tests.
+
+8. Status
 =========
 
-The tile, its generator, its testbench and its power-up bench are not built
-yet. Its open items stand in ``signoff/pending`` under ``release1:``,
-including the two pending rows of sections 4 and 5.
+The generator, the bitstream writer and the testbench are built. The long
+lines, CFG_DONE and the power-up bench need ``tl_ebufn_1`` and ``tl_mux2_1``,
+and the scan chain needs ``tl_cfgff_1``. Open items stand in
+``signoff/pending`` under ``release1:``, including the two pending rows of
+sections 4 and 5.

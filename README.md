@@ -75,6 +75,7 @@ installed, and none of their files is copied into the repository.
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
 | Magic, Netgen | run by `signoff` |
 | ngspice | the characteriser, and run by `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the switch-box tile's testbench |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rules, models, decks and the kit cells compared against |
 | GNU make, Python 3.11 or newer with `venv` | builds and tests |
 
@@ -129,6 +130,13 @@ build. The Verilog models are written from the committed Liberty, so `make
 views` copies the Liberty first. Use
 `make gds` to remake the layouts alone.
 
+`make tile-netlist` writes the switch-box tile of `doc/switchbox.rst` as
+mapped Verilog, from the library's cells to `build/block/switchbox.v` and
+from `sg13g2_stdcell` cells to `build/block/switchbox_stdcell.v`. `make
+tile-sim` then loads a fixed set of bitstreams into both in Icarus Verilog,
+the library's tile also with its specify delays, and checks every configured
+path.
+
 The rule values, layer numbers, drawing grid and routing pitches are read
 from the kit under `$PDK_ROOT` on every build, as described in
 `doc/template.rst`.
@@ -174,6 +182,7 @@ The folders are laid out as shown in the table.
 | `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers, characteriser |
 | `cells/` | schematics, written directly |
 | `lef/`, `lib/`, `verilog/` | committed views, each naming its generator |
+| `block/` | switch-box tile generator, bitstream writer and testbench |
 | `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |
 | `doc/` | template study, review table and tile requirements |
