@@ -2,7 +2,9 @@
 # tests/test_switchbox.py : tile description, pattern and netlist
 # ==============================================================================
 
+import os
 import re
+import subprocess
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -232,3 +234,29 @@ def test_kit_needs_its_root(monkeypatch):
 def test_unknown_cell_set_fails():
     with pytest.raises(TileError, match="cells 'nokit' are not known"):
         switchbox.cells_of("nokit")
+
+
+# ------------------------------------------------------------------------------
+# Netlist in OpenROAD
+# ------------------------------------------------------------------------------
+
+LINK = """
+read_lef {tech}
+read_lef {root}/lef/tarn_site.lef
+foreach cell {{{cells}}} {{ read_lef {root}/lef/$cell.lef }}
+read_verilog {netlist}
+link_design switchbox
+set block [ord::get_db_block]
+puts "linked [llength [$block getInsts]] [llength [$block getBTerms]]"
+"""
+
+
+def test_netlist_links_in_openroad(tmp_path, library):
+    netlist = switchbox.write(tile(), library, tmp_path / "switchbox.v")
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    script = tmp_path / "link.tcl"
+    script.write_text(LINK.format(tech=tech, root=ROOT, cells=" ".join(library.names.values()), netlist=netlist))
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "linked 56 44" in done.stdout, done.stdout + done.stderr
