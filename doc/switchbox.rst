@@ -1,5 +1,5 @@
 .. =============================================================================
-.. doc/switchbox.rst : requirements of the switch-box tile
+.. doc/switchbox.rst : switch-box tile, its bitstream and testbench
 .. =============================================================================
 
 ================
