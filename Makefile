@@ -14,7 +14,7 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract liberty library views study test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract liberty library views study platform tile test signoff pending check clean
 
 all: library
 
@@ -87,6 +87,39 @@ study: $(SETUP)
 	$(PYTHON) -m tarn.height $(STUDY)
 
 # ------------------------------------------------------------------------------
+# Switch-box tile
+# ------------------------------------------------------------------------------
+
+FLOW_HOME      ?= /opt/orfs/flow
+PLATFORM_LEF   ?= lef
+PLATFORM_GDS   ?= $(BUILD)/gds
+PLATFORM_CELLS ?= $(CELLS)
+TILE_NETLIST   ?= tests/cases/tile_stand_in.v
+TILE_TOP       ?= tile_stand_in
+TILE           := $(BUILD)/block
+
+# The kit's ORFS platform files are linked where they lie, the library's
+# views and the project's scripts beside them, and the GDS merged into one
+platform: gds
+	$(PYTHON) -m tarn.platform --out $(BUILD)/platform --kit $(FLOW_HOME)/platforms/ihp-sg13g2 \
+	    $(addprefix --lef ,$(PLATFORM_LEF)) $(addprefix --gds ,$(PLATFORM_GDS)) $(PLATFORM_CELLS)
+
+# Every result lands in build/block, 6_final.odb and 6_final.gds included
+tile: platform
+	rm -rf $(TILE)
+	mkdir -p $(TILE)
+	/usr/bin/time -f '%U %S' -o $(TILE)/core_seconds.txt \
+	    $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk FLOW_HOME=$(FLOW_HOME) \
+	    TARN_ROOT=$(CURDIR) TARN_PLATFORM=$(abspath $(BUILD)/platform) \
+	    TILE_TOP=$(TILE_TOP) TILE_NETLIST=$(abspath $(TILE_NETLIST)) \
+	    WORK_HOME=$(abspath $(TILE)) RESULTS_DIR=$(abspath $(TILE)) \
+	    LOG_DIR=$(abspath $(TILE))/logs REPORTS_DIR=$(abspath $(TILE))/reports \
+	    OBJECTS_DIR=$(abspath $(TILE))/objects > $(TILE)/flow.log 2>&1 \
+	    || { tail -40 $(TILE)/flow.log; exit 1; }
+	$(PYTHON) -m tarn.flowtime $(TILE)/core_seconds.txt
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -106,6 +139,7 @@ check: library
 	$(MAKE) test || status=1; \
 	$(MAKE) access || status=1; \
 	$(MAKE) study || status=1; \
+	$(MAKE) tile || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status
