@@ -141,15 +141,73 @@ simulation. The limits are given in the next table.
 6. Flow
 =======
 
-The tile goes through OpenROAD-flow-scripts with a platform of the project's
-own, assembled at build time in ``build/platform/`` from the kit's ORFS
-platform files where they lie and the files in ``block/platform/``. The
-mapped netlist is read through SYNTH_NETLIST_FILES. signoff's routed check
-reads ``build/block/6_final.odb`` and ``6_final.gds`` and runs the kit's DRC
-and LVS on the routed tile. The flow must fit in 400 core-seconds.
+The tile goes through OpenROAD-flow-scripts (ORFS) with a platform of the
+project's own. ``make platform`` assembles it in ``build/platform/``. The
+kit's ORFS platform files under ``$FLOW_HOME/platforms/ihp-sg13g2`` are
+linked where they lie, the scripts of ``block/platform/`` and the library's
+LEF and typical Liberty are linked beside them, and the cells' layouts are
+merged into one GDS. ``make tile`` then runs ORFS on ``block/config.mk``. The
+mapped netlist is read through SYNTH_NETLIST_FILES, and every result lands in
+``build/block/``, where signoff's routed check reads ``6_final.odb`` and
+``6_final.gds`` and runs the kit's DRC and LVS on the routed tile. The flow
+runs on one thread with a fixed router seed, and ``make tile`` fails when it
+spends more than 400 core-seconds.
 
-A flow probe of the plan met the traps in the next table, and the tile flow
-must handle each of them.
+The files of the platform are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - File
+     - Made by
+     - Contents
+   * - ``config.mk``
+     - ``block/platform``
+     - PLACE_SITE TarnSite, FILL_CELLS ``tl_fill_1``, no kit cell, no
+       buffering or repair step
+   * - ``library.mk``
+     - ``tarn/platform.py``
+     - cells, tap cell, tap distance and rail width
+   * - ``pdn.tcl``
+     - ``block/platform``
+     - Metal1 follow-pins of the rail width, Metal4 straps over the tap
+       columns, Metal5 straps with the supply pins
+   * - ``tapcell.tcl``, ``tap_columns.tcl``
+     - ``block/platform``
+     - ``tl_tap_1`` as end cap and in columns
+   * - ``make_tracks.tcl``
+     - ``block/platform``
+     - Metal1 to Metal5 tracks every 0.48 um in x from the site column
+       centres and every 0.42 um in y from the row origin
+   * - ``fastroute.tcl``
+     - ``block/platform``
+     - routing on Metal2 to Metal5
+   * - ``no_buffers.tcl``
+     - ``block/platform``
+     - stubs of the repair helpers and of the clock tree
+   * - ``sg13g2.lyt``
+     - ``tarn/platform.py``
+     - the kit's KLayout technology with its layer map named by full path
+   * - ``gds/tarn_lattice.gds``
+     - ``tarn/gdsmerge.py``
+     - every cell, with a subcell renamed wherever two files share its name
+   * - ``lef/sg13g2_tech.lef``, ``sg13g2.lyp``, ``sg13g2.map``,
+       ``setRC.tcl``, ``rcx_patterns.rules``, ``drc/``
+     - the kit, linked
+     - technology LEF, layers, parasitics and DRC decks
+
+The taps stand in columns. A column is two ``tl_tap_1`` wide in every row,
+and the columns repeat from the left end of the rows at twice the tap
+distance. The tap distance is LU.a or LU.b, whichever is smaller, less one tap
+width, on the site grid (18.72 um, SG13G2 Layout Rules, section 7.2.2). A
+``tl_tap_1`` also ends every row on the right. No point of a row is then more
+than 19.2 um from a tap's centre. The VDD strap on Metal4 runs over the first
+tap of each column and the VSS strap over the second, so the via stacks from
+the rails land where no cell has Metal2.
+
+The flow met the traps in the next table. The first six were found by a flow
+probe of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -159,28 +217,41 @@ must handle each of them.
      - Handling
    * - ORFS synthesis runs a Yosys check that stops on a net with two
        tri-state drivers.
-     - The generator writes a mapped netlist, so Yosys synthesis does not
-       run.
+     - The generator writes a mapped netlist, so Yosys only copies it.
    * - The stock platform sets PLACE_SITE to CoreSite unconditionally and
        points its tie, buffer and fill settings at kit cells.
      - The tile uses its own platform through PLATFORM_DIR, with the
        library's site and FILL_CELLS set to ``tl_fill_1`` alone.
    * - A Metal1 rail narrower than a Via1 cut with its enclosure gets no vias
        from the power grid (PDN-0110).
-     - The template's 0.30 um rail holds a 0.29 um Via1 landing (V1.a plus
-       twice V1.c1, SG13G2 Layout Rules, section 5.19), or the follow-pins
-       are drawn wider than the cells' rails.
+     - The follow-pins are the template's 0.30 um rails, which hold a
+       0.29 um Via1 landing (V1.a plus twice V1.c1, SG13G2 Layout Rules,
+       section 5.19).
    * - KLayout merges subcells of the same name when it reads several GDS
        files, without a warning.
-     - The library GDS is one file whose subcells have unique names.
+     - The library GDS is one file, and ``tarn/gdsmerge.py`` renames every
+       subcell whose name another file uses.
    * - Without buffers in the library, floorplan and placement stop on
-       RSZ-0022 and CTS on RSZ-0110.
-     - Until ``tl_buf_1`` exists, GPL_TIMING_DRIVEN is 0 and the repair
-       steps are stubbed.
+       RSZ-0022, and CTS stops on RSZ-0110 even with a virtual clock.
+     - Until ``tl_buf_1`` exists, GPL_TIMING_DRIVEN is 0, ports are not
+       buffered, incremental and CTS repair are skipped, and
+       ``no_buffers.tcl`` stubs the repair helpers and the clock tree. The
+       stub stops the flow if a clock drives pins.
    * - A cell at a row end breaks NW.c without an end cap.
-     - ``tl_tap_1`` is also the end cap. ``tapcell -distance d`` places a
-       tap every 2d in a row, so d is half the tap pitch that keeps LU.a
-       and LU.b (SG13G2 Layout Rules, section 7.2.2).
+     - ``tl_tap_1`` is also the end cap.
+   * - Taps staggered from row to row, as ``tapcell -distance`` places them,
+       leave a cell's Metal2 beside the via stacks under the Metal4 straps.
+       The cells' Metal2 comes to 0.27 um from the rail's centre line and the
+       stack's Metal2 to 0.145 um, so the stand-in tile broke M2.b (0.21 um)
+       23 times.
+     - The taps stand in columns under the straps, as described above.
+   * - ``place_endcaps -endcap`` also fills the top and bottom rows with end
+       caps.
+     - The end caps are placed with ``-left_edge`` and ``-right_edge``.
+   * - ORFS looks for the layer map only in its own ``platforms/PLATFORM``
+       folder, and the kit's ``.lyt`` names it without a path, so a platform
+       elsewhere would stream the DEF without the map.
+     - ``tarn/platform.py`` writes the ``.lyt`` with the map's full path.
    * - The routed check requires every row cell of the library in the tile.
      - The generator places every row cell, and the tile grows with the
        library.
@@ -188,6 +259,9 @@ must handle each of them.
 7. Status
 =========
 
-The tile, its generator, its testbench and its power-up bench are not built
-yet. Its open items stand in ``signoff/pending`` under ``release1:``,
+The platform and the flow are built, and ``make tile`` runs them on a small
+mapped netlist, ``tests/cases/tile_stand_in.v``, until the generator exists.
+The flow needs ``tl_fill_1`` in the library and stops in ``make platform``
+without it. The generator, the testbench and the power-up bench are not built
+yet. The open items stand in ``signoff/pending`` under ``release1:``,
 including the two pending rows of sections 4 and 5.

@@ -71,7 +71,8 @@ installed, and none of their files is copied into the repository.
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty against ngspice and the specification rows |
-| OpenROAD (`openroad`) | pin access analysis of the LEF abstracts (`make access`) |
+| OpenROAD (`openroad`) | pin access analysis of the LEF abstracts (`make access`) and the tile flow |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`), with Yosys and GNU time | the tile flow (`make tile`) |
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
 | Magic, Netgen | run by `signoff` |
 | ngspice | the characteriser, and run by `signoff` |
@@ -101,10 +102,19 @@ its budget of 2,400 core-seconds. The method is described in
 `doc/characterisation.rst`. The Verilog models take their `specify` delays
 and limits from the committed tt Liberty file.
 
+The switch-box tile is placed and routed by OpenROAD-flow-scripts with the
+next command. It assembles the project's ORFS platform in `build/platform/`
+(also `make platform`) and runs the flow into `build/block/`, where
+`6_final.odb` and `6_final.gds` are read by signoff's routed check. It prints
+the flow's core-seconds and fails above 400. The platform and its traps are
+described in `doc/switchbox.rst`.
+
+    make tile
+
 The tests and the sign-off run with the next command, which builds first,
-then runs pytest, then the hit-point count, then `signoff run
-signoff/tarn.toml` whole, then prints `signoff/pending`. It fails when any
-of them fails.
+then runs pytest, then the hit-point count, the height study and the tile
+flow, then `signoff run signoff/tarn.toml` whole, then prints
+`signoff/pending`. It fails when any of them fails.
 
     make check
 
@@ -171,7 +181,8 @@ The folders are laid out as shown in the table.
 
 | Folder | Contents |
 |---|---|
-| `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers, characteriser |
+| `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers, characteriser, platform assembly |
+| `block/` | the tile's ORFS configuration, constraints and platform scripts |
 | `cells/` | schematics, written directly |
 | `lef/`, `lib/`, `verilog/` | committed views, each naming its generator |
 | `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
