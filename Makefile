@@ -96,7 +96,9 @@ PLATFORM_GDS   ?= $(BUILD)/gds
 PLATFORM_CELLS ?= $(CELLS)
 TILE_NETLIST   ?= tests/cases/tile_stand_in.v
 TILE_TOP       ?= tile_stand_in
-TILE           := $(BUILD)/block
+TILE_BUILD     := $(abspath $(BUILD)/block)
+TILE_ORFS      := $(TILE_BUILD)/orfs
+TILE_FINAL     := 6_final.odb 6_final.gds 6_final.def 6_final.v 6_final.sdc 6_final.spef
 
 # The kit's ORFS platform files are linked where they lie, the library's
 # views and the project's scripts beside them, and the GDS merged into one
@@ -104,20 +106,21 @@ platform: gds
 	$(PYTHON) -m tarn.platform --out $(BUILD)/platform --kit $(FLOW_HOME)/platforms/ihp-sg13g2 \
 	    $(addprefix --lef ,$(PLATFORM_LEF)) $(addprefix --gds ,$(PLATFORM_GDS)) $(PLATFORM_CELLS)
 
-# Every result lands in build/block, 6_final.odb and 6_final.gds included
+# ORFS works in build/block/orfs, and its final views are copied to
+# build/block, where signoff reads them
 tile: platform
-	rm -rf $(TILE)
-	mkdir -p $(TILE)
-	/usr/bin/time -f '%U %S' -o $(TILE)/core_seconds.txt \
+	rm -rf $(TILE_ORFS) $(addprefix $(TILE_BUILD)/,$(TILE_FINAL))
+	mkdir -p $(TILE_ORFS)
+	/usr/bin/time -f '%U %S' -o $(TILE_ORFS)/core_seconds.txt \
 	    $(MAKE) --no-print-directory -C $(FLOW_HOME) \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk FLOW_HOME=$(FLOW_HOME) \
 	    TARN_ROOT=$(CURDIR) TARN_PLATFORM=$(abspath $(BUILD)/platform) \
 	    TILE_TOP=$(TILE_TOP) TILE_NETLIST=$(abspath $(TILE_NETLIST)) \
-	    WORK_HOME=$(abspath $(TILE)) RESULTS_DIR=$(abspath $(TILE)) \
-	    LOG_DIR=$(abspath $(TILE))/logs REPORTS_DIR=$(abspath $(TILE))/reports \
-	    OBJECTS_DIR=$(abspath $(TILE))/objects > $(TILE)/flow.log 2>&1 \
-	    || { tail -40 $(TILE)/flow.log; exit 1; }
-	$(PYTHON) -m tarn.flowtime $(TILE)/core_seconds.txt
+	    WORK_HOME=$(TILE_ORFS) RESULTS_DIR=$(TILE_ORFS)/results LOG_DIR=$(TILE_ORFS)/logs \
+	    REPORTS_DIR=$(TILE_ORFS)/reports OBJECTS_DIR=$(TILE_ORFS)/objects \
+	    > $(TILE_ORFS)/flow.log 2>&1 || { tail -40 $(TILE_ORFS)/flow.log; exit 1; }
+	cp $(addprefix $(TILE_ORFS)/results/,$(TILE_FINAL)) $(TILE_BUILD)/
+	$(PYTHON) -m tarn.flowtime $(TILE_ORFS)/core_seconds.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

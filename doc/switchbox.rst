@@ -147,11 +147,14 @@ kit's ORFS platform files under ``$FLOW_HOME/platforms/ihp-sg13g2`` are
 linked where they lie, the scripts of ``block/platform/`` and the library's
 LEF and typical Liberty are linked beside them, and the cells' layouts are
 merged into one GDS. ``make tile`` then runs ORFS on ``block/config.mk``. The
-mapped netlist is read through SYNTH_NETLIST_FILES, and every result lands in
-``build/block/``, where signoff's routed check reads ``6_final.odb`` and
-``6_final.gds`` and runs the kit's DRC and LVS on the routed tile. The flow
+mapped netlist is read through SYNTH_NETLIST_FILES. ORFS works in
+``build/block/orfs/``, and its final views are copied to ``build/block/``,
+where signoff's routed check reads ``6_final.odb`` and ``6_final.gds`` and
+runs the kit's DRC and LVS on the routed tile. The flow
 runs on one thread with a fixed router seed, and ``make tile`` fails when it
-spends more than 400 core-seconds.
+spends more than 400 core-seconds. Until the generator exists, ``make tile``
+reads a small mapped netlist, ``tests/cases/tile_stand_in.v``. The flow needs
+``tl_fill_1`` in the library and stops in ``make platform`` without it.
 
 The files of the platform are listed in the next table.
 
@@ -259,9 +262,6 @@ probe of the plan.
 7. Status
 =========
 
-The platform and the flow are built, and ``make tile`` runs them on a small
-mapped netlist, ``tests/cases/tile_stand_in.v``, until the generator exists.
-The flow needs ``tl_fill_1`` in the library and stops in ``make platform``
-without it. The generator, the testbench and the power-up bench are not built
-yet. The open items stand in ``signoff/pending`` under ``release1:``,
+The tile, its generator, its testbench and its power-up bench are not built
+yet. Its open items stand in ``signoff/pending`` under ``release1:``,
 including the two pending rows of sections 4 and 5.

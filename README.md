@@ -104,8 +104,9 @@ and limits from the committed tt Liberty file.
 
 The switch-box tile is placed and routed by OpenROAD-flow-scripts with the
 next command. It assembles the project's ORFS platform in `build/platform/`
-(also `make platform`) and runs the flow into `build/block/`, where
-`6_final.odb` and `6_final.gds` are read by signoff's routed check. It prints
+(also `make platform`) and runs the flow in `build/block/orfs/`. The final
+views are copied to `build/block/`, where signoff's routed check reads
+`6_final.odb` and `6_final.gds`. It prints
 the flow's core-seconds and fails above 400. The platform and its traps are
 described in `doc/switchbox.rst`.
 
@@ -182,7 +183,6 @@ The folders are laid out as shown in the table.
 | Folder | Contents |
 |---|---|
 | `tarn/` | template study, rule table, PCells, cell assemblies, LEF and Verilog writers, characteriser, platform assembly |
-| `block/` | the tile's ORFS configuration, constraints and platform scripts |
 | `cells/` | schematics, written directly |
 | `lef/`, `lib/`, `verilog/` | committed views, each naming its generator |
 | `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
