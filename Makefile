@@ -14,7 +14,7 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim platform tile test signoff pending check clean
 
 all: library
 
@@ -101,6 +101,38 @@ tile-sim: tile-netlist
 	$(PYTHON) -m block.simulate --tile $(TILE) --netlist $(BUILD)/block/switchbox.v \
 	    --kit-netlist $(BUILD)/block/switchbox_stdcell.v --out $(BUILD)/block/sim
 
+FLOW_HOME      ?= /opt/orfs/flow
+PLATFORM_LEF   ?= lef
+PLATFORM_GDS   ?= $(BUILD)/gds
+PLATFORM_CELLS ?= $(CELLS)
+TILE_NETLIST   ?= $(BUILD)/block/switchbox.v
+TILE_TOP       ?= switchbox
+TILE_BUILD     := $(abspath $(BUILD)/block)
+TILE_ORFS      := $(TILE_BUILD)/orfs
+TILE_FINAL     := 6_final.odb 6_final.gds 6_final.def 6_final.v 6_final.sdc 6_final.spef
+
+# The kit's ORFS platform files are linked where they lie, the library's
+# views and the project's scripts beside them, and the GDS merged into one
+platform: gds
+	$(PYTHON) -m tarn.platform --out $(BUILD)/platform --kit $(FLOW_HOME)/platforms/ihp-sg13g2 \
+	    $(addprefix --lef ,$(PLATFORM_LEF)) $(addprefix --gds ,$(PLATFORM_GDS)) $(PLATFORM_CELLS)
+
+# ORFS works in build/block/orfs, and its final views are copied to
+# build/block, where signoff reads them
+tile: platform tile-netlist
+	rm -rf $(TILE_ORFS) $(addprefix $(TILE_BUILD)/,$(TILE_FINAL))
+	mkdir -p $(TILE_ORFS)
+	/usr/bin/time -f '%U %S' -o $(TILE_ORFS)/core_seconds.txt \
+	    $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk FLOW_HOME=$(FLOW_HOME) \
+	    TARN_ROOT=$(CURDIR) TARN_PLATFORM=$(abspath $(BUILD)/platform) \
+	    TILE_TOP=$(TILE_TOP) TILE_NETLIST=$(abspath $(TILE_NETLIST)) \
+	    WORK_HOME=$(TILE_ORFS) RESULTS_DIR=$(TILE_ORFS)/results LOG_DIR=$(TILE_ORFS)/logs \
+	    REPORTS_DIR=$(TILE_ORFS)/reports OBJECTS_DIR=$(TILE_ORFS)/objects \
+	    > $(TILE_ORFS)/flow.log 2>&1 || { tail -40 $(TILE_ORFS)/flow.log; exit 1; }
+	cp $(addprefix $(TILE_ORFS)/results/,$(TILE_FINAL)) $(TILE_BUILD)/
+	$(PYTHON) -m tarn.flowtime $(TILE_ORFS)/core_seconds.txt
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -121,6 +153,7 @@ check: library
 	$(MAKE) test || status=1; \
 	$(MAKE) access || status=1; \
 	$(MAKE) study || status=1; \
+	$(MAKE) tile || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status
