@@ -14,7 +14,8 @@ CONFIG  := signoff/tarn.toml
 BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim platform tile test signoff pending check clean
+.PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim platform tile tile-sta \
+        test signoff pending check clean
 
 all: library
 
@@ -133,6 +134,12 @@ tile: platform tile-netlist
 	cp $(addprefix $(TILE_ORFS)/results/,$(TILE_FINAL)) $(TILE_BUILD)/
 	$(PYTHON) -m tarn.flowtime $(TILE_ORFS)/core_seconds.txt
 
+# Worst hop at tt and ss and the areas of the routed tile, from the views
+# that make tile left in build/block
+tile-sta: $(SETUP)
+	$(PYTHON) -m block.timing --cells tarn --views $(TILE_BUILD) --out $(TILE_BUILD)/sta
+	$(PYTHON) -m block.area --odb $(TILE_BUILD)/6_final.odb --label tarn --out $(TILE_BUILD)/sta
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -154,6 +161,7 @@ check: library
 	$(MAKE) access || status=1; \
 	$(MAKE) study || status=1; \
 	$(MAKE) tile || status=1; \
+	$(MAKE) tile-sta || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status
