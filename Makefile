@@ -15,7 +15,7 @@ BUILD   ?= build
 CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
 .PHONY: all setup gds lef access verilog extract liberty library views study tile-netlist tile-sim platform tile tile-sta \
-        test signoff pending check clean
+        tile-kit test signoff pending check clean
 
 all: library
 
@@ -139,6 +139,25 @@ tile: platform tile-netlist
 tile-sta: $(SETUP)
 	$(PYTHON) -m block.timing --cells tarn --views $(TILE_BUILD) --out $(TILE_BUILD)/sta
 	$(PYTHON) -m block.area --odb $(TILE_BUILD)/6_final.odb --label tarn --out $(TILE_BUILD)/sta
+
+# The kit's tile through the stock ihp-sg13g2 platform, with its hop delay
+# and areas; about 170 core-seconds, so it stays out of make check
+TILE_KIT := $(TILE_BUILD)/kit
+
+tile-kit: tile-netlist
+	rm -rf $(TILE_KIT)
+	mkdir -p $(TILE_KIT)/orfs
+	/usr/bin/time -f '%U %S' -o $(TILE_KIT)/orfs/core_seconds.txt \
+	    $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/kit/config.mk FLOW_HOME=$(FLOW_HOME) \
+	    TARN_ROOT=$(CURDIR) TILE_TOP=$(TILE_TOP) TILE_NETLIST=$(TILE_BUILD)/switchbox_stdcell.v \
+	    WORK_HOME=$(TILE_KIT)/orfs RESULTS_DIR=$(TILE_KIT)/orfs/results LOG_DIR=$(TILE_KIT)/orfs/logs \
+	    REPORTS_DIR=$(TILE_KIT)/orfs/reports OBJECTS_DIR=$(TILE_KIT)/orfs/objects \
+	    > $(TILE_KIT)/orfs/flow.log 2>&1 || { tail -40 $(TILE_KIT)/orfs/flow.log; exit 1; }
+	cp $(addprefix $(TILE_KIT)/orfs/results/,$(TILE_FINAL)) $(TILE_KIT)/
+	$(PYTHON) -m tarn.flowtime $(TILE_KIT)/orfs/core_seconds.txt
+	$(PYTHON) -m block.timing --cells stdcell --views $(TILE_KIT) --out $(TILE_BUILD)/sta
+	$(PYTHON) -m block.area --odb $(TILE_KIT)/6_final.odb --label kit --out $(TILE_BUILD)/sta
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
