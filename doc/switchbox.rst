@@ -1,5 +1,5 @@
 .. =============================================================================
-.. doc/switchbox.rst : switch-box tile, its bitstream and testbench
+.. doc/switchbox.rst : switch-box tile, bitstream, testbench, timing and area
 .. =============================================================================
 
 ================
@@ -458,7 +458,202 @@ bitstream (``tests/cases/switchbox/wrong.bits``) must fail it. The fault
 ``bitstream_selects_swapped`` swaps S0 and S1 in the bitstream writer and is
 caught by the same tests.
 
-8. Status
+8. Timing and area
+==================
+
+8.1 Hop delay
+-------------
+
+A hop is the path from an incoming track's port through one ``tl_mux4_1``
+to an outgoing track's port. ``make tile-sta`` runs OpenSTA
+(``block/sta.tcl``, driven by ``block/timing.py``) on the routed tile's
+``6_final.v`` and ``6_final.spef``, with the Liberty of one corner loaded at
+a time. The clock is virtual and the port delays are zero, so an output's
+arrival is the hop delay between the 50 % points. Every hop of the tile is
+reported, which is 64 connections on each output edge. The conditions are
+given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Input transition on every port
+     - 0.0966 ns, the second point of the Liberty's slew index
+   * - Load on every output port
+     - the largest data-pin capacitance of ``tl_mux4_1`` at the corner
+       (10.07 fF at tt, 10.14 fF at ss)
+   * - Parasitics
+     - ``6_final.spef`` of the flow, coupling taken to ground
+
+The run fails when the SPEF leaves a driver unannotated or partly annotated,
+when no path runs from a ``*_IN`` port to a ``*_OUT`` port, when either
+output edge has no hop, and when a record of OpenSTA cannot be read. The
+flow's SPEF annotates all 84 nets of the tile. Each run also works out its
+worst hop by hand and fails when OpenSTA differs from it by more than 5 %.
+The hand sum is the Elmore delay of the two wires from the SPEF, with the
+pin capacitances from the Liberty, plus the MUX4's ``cell_rise`` or
+``cell_fall`` interpolated at the stated slew and the output net's whole
+capacitance. The Elmore delay bounds OpenSTA's wire delay from above, and
+the wires add less than 2 ps in the library's tile. The tests in
+``tests/test_tile_sta.py`` compare the same sum, worked out term by term,
+with OpenSTA on a one-MUX4 case (``tests/cases/sta/hop.spef``) whose wires
+have an Elmore delay of 14 ps.
+
+The worst hops of the tile, from ``make tile-sta``, are given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 32 20
+
+   * - Corner
+     - Rise (ns)
+     - Fall (ns)
+     - Worst path
+     - Hand sum (ns)
+   * - tt, 1.20 V, 25 C
+     - 0.360
+     - 0.284
+     - E_IN[1] to W_OUT[0] through A3 of ``mux_W0``, rising
+     - 0.360
+   * - ss, 1.08 V, 125 C
+     - 0.583
+     - 0.461
+     - E_IN[1] to W_OUT[0] through A3 of ``mux_W0``, rising
+     - 0.583
+
+The worst falling hop at both corners is E_IN[0] to W_OUT[0] through A0 of
+the same MUX4. The rising hop is the slower one, as the PMOS of the MUX4's
+output buffer (0.34 um) is hardly wider than its NMOS (0.30 um), see
+``release1:mux4:drive``.
+
+8.2 Area
+--------
+
+``make tile-sta`` also reads the areas from ``6_final.odb`` through OpenROAD
+(``block/area.py``). The cell area counts the instances of LEF class CORE,
+and the utilisation counts them together with the taps against the core.
+The areas of the tile are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Size
+     - Area (um\ :sup:`2`)
+   * - Die
+     - 44.80 x 44.80 um
+     - 2007.5
+   * - Core (19 rows of 83 sites)
+     - 39.84 x 39.90 um
+     - 1589.6
+   * - Cells (16 MUX4, 32 latches, 8 inverters)
+     -
+     - 741.9
+   * - Taps (57 ``tl_tap_1``)
+     -
+     - 114.9
+   * - Fill (727 ``tl_fill_1``)
+     -
+     - 732.8
+   * - Utilisation, cells and taps
+     -
+     - 53.9 %
+
+The cell area equals the sum of the cells' Liberty areas.
+``tests/test_tile_sta.py`` checks this on a copy of the run's records, and
+checks the areas of a small placed case against its LEF sizes.
+
+8.3 Comparison with the kit's tile
+----------------------------------
+
+``make tile-kit`` takes ``build/block/switchbox_stdcell.v`` through ORFS with
+the stock ihp-sg13g2 platform in ``build/block/kit/``
+(``block/kit/config.mk``), then measures it as above with the kit's Liberty
+and the same slew and load. The configuration keeps the tile's utilisation,
+density, seed and single thread, leaves the ports unbuffered so that a hop
+is the same three nets and one MUX4 in both tiles, and takes the 0.48 um by
+0.42 um tracks and the layer adjustment of the tile's own platform. The
+stock margin of 17.5 um is kept because the platform's TopMetal ring needs
+it, so the kit's die is mostly margin and the core is the fair comparison.
+The stock repair steps run and add no cell. The kit's tile ends detailed
+routing with no violation, but signoff's routed check is not run on it.
+
+The two tiles are compared in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tarn-lattice
+     - sg13g2_stdcell
+     - Ratio
+   * - Die (um\ :sup:`2`)
+     - 2007.5
+     - 9096.4
+     - 0.22
+   * - Core (um\ :sup:`2`)
+     - 1589.6
+     - 3402.0
+     - 0.47
+   * - Cells (um\ :sup:`2`)
+     - 741.9
+     - 1640.2
+     - 0.45
+   * - Cells and taps (um\ :sup:`2`)
+     - 856.8
+     - 1640.2
+     - 0.52
+   * - Utilisation
+     - 53.9 %
+     - 48.2 %
+     -
+   * - Worst hop at tt (ns)
+     - 0.360 (rise)
+     - 0.282 (fall)
+     - 1.28
+   * - Worst hop at ss (ns)
+     - 0.583 (rise)
+     - 0.431 (fall)
+     - 1.35
+   * - Flow (core-seconds)
+     - 83.5
+     - 170, 185
+     -
+
+The kit's worst hops are S_IN[2] to W_OUT[2] through A2 of ``mux_W2`` at tt
+and E_IN[3] to W_OUT[2] through A3 of the same MUX4 at ss, both falling. Its
+rising hops are 0.257 ns at tt and 0.393 ns at ss. ``make tile-kit`` took
+170 and 185 core-seconds in two runs, so it is not part of ``make check``.
+Detailed routing to the kit's Metal1 pins alone takes 63 s of it, against
+11 s in the library's tile.
+
+8.4 Runs
+--------
+
+The figures of this section were made by the commands in the next table, on
+the netlists of ``block/switchbox.toml`` and the committed Liberty files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Figures
+   * - ``make gds lef verilog extract`` then ``make tile``
+     - routed tile in ``build/block``, 83.5 core-seconds
+   * - ``make tile-sta``
+     - hop delays and areas of sections 8.1 and 8.2, in
+       ``build/block/sta/tarn_hops.txt`` and ``tarn_area.txt``
+   * - ``make tile-kit``
+     - kit's tile in ``build/block/kit``, its figures in
+       ``build/block/sta/kit_hops.txt`` and ``kit_area.txt``
+
+9. Status
 =========
 
 The generator, the bitstream writer and the testbench are built. The long

@@ -84,6 +84,7 @@ installed, and none of their files is copied into the repository.
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty against ngspice and the specification rows |
 | OpenROAD (`openroad`) | pin access analysis of the LEF abstracts (`make access`) and the tile flow |
 | OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`), with Yosys and GNU time | the tile flow (`make tile`) |
+| OpenSTA (`sta`) | the routed tile's hop delay (`make tile-sta`) |
 | KLayout with its Python module `klayout.db` | layouts, through the PCells |
 | Magic, Netgen | run by `signoff` |
 | ngspice | the characteriser, and run by `signoff` |
@@ -124,9 +125,17 @@ described in `doc/switchbox.rst`.
 
     make tile
 
+`make tile-sta` then reports the worst track-to-track hop delay of the routed
+tile at tt and ss with OpenSTA, checked against a hand sum of its path, and
+the tile's die, core and cell areas, in `build/block/sta/`. `make tile-kit`
+takes the same tile built from `sg13g2_stdcell` cells through the stock
+ihp-sg13g2 platform in `build/block/kit/` and reports the same figures for
+it. It spends about 180 core-seconds and is not part of `make check`. The
+figures and the conditions they are taken at are in `doc/switchbox.rst`.
+
 The tests and the sign-off run with the next command, which builds first,
-then runs pytest, then the hit-point count, the height study and the tile
-flow, then `signoff run signoff/tarn.toml` whole, then prints
+then runs pytest, then the hit-point count, the height study, the tile
+flow and the tile's hop delay and area, then `signoff run signoff/tarn.toml` whole, then prints
 `signoff/pending`. It fails when any of them fails.
 
     make check
