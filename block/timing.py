@@ -410,8 +410,8 @@ def hand_sum(hop, library, nets, slew, load):
     """Wire, cell and wire delay of a hop through one cell, in ns.
 
     The cell is looked up at the stated input slew and the output net's whole
-    capacitance, and each wire by its Elmore delay, which bounds OpenSTA's
-    wire delay from above.
+    capacitance, and each wire by its Elmore delay, an upper bound of the
+    wire's 50 % delay.
     """
     if len(hop.through) != 2:
         raise TimingError(f"hop {hop.name()}: the hand sum takes a hop through one cell")

@@ -495,8 +495,8 @@ worst hop by hand and fails when OpenSTA differs from it by more than 5 %.
 The hand sum is the Elmore delay of the two wires from the SPEF, with the
 pin capacitances from the Liberty, plus the MUX4's ``cell_rise`` or
 ``cell_fall`` interpolated at the stated slew and the output net's whole
-capacitance. The Elmore delay bounds OpenSTA's wire delay from above, and
-the wires add less than 2 ps in the library's tile. The tests in
+capacitance. The Elmore delay is an upper bound of a wire's 50 % delay,
+and the wires add less than 2 ps in the library's tile. The tests in
 ``tests/test_tile_sta.py`` compare the same sum, worked out term by term,
 with OpenSTA on a one-MUX4 case (``tests/cases/sta/hop.spef``) whose wires
 have an Elmore delay of 14 ps.
