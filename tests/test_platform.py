@@ -148,9 +148,9 @@ def test_assembled_platform(tmp_path, gds_folder, fill_lef):
     assert (out / "drc").is_symlink() and (out / "drc").resolve() == (KIT / "drc").resolve()
     for name in platform.OWN_FILES:
         assert (out / name).resolve() == (OWN / name).resolve()
-    for name in ["tl_inv_1", "tl_tap_1", "tarn_site"]:
+    # The library's own filler comes before the stand-in's folder
+    for name in ["tl_inv_1", "tl_tap_1", "tl_fill_1", "tarn_site"]:
         assert (out / "lef" / f"{name}.lef").resolve() == (ROOT / "lef" / f"{name}.lef").resolve()
-    assert (out / "lef" / "tl_fill_1.lef").resolve() == (fill_lef / "tl_fill_1.lef").resolve()
 
     # KLayout technology with the layer map by full path
     lyt = (out / "sg13g2.lyt").read_text()
