@@ -286,9 +286,11 @@ mapped netlist is read through SYNTH_NETLIST_FILES. ORFS works in
 where signoff's routed check reads ``6_final.odb`` and ``6_final.gds`` and
 runs the kit's DRC and LVS on the routed tile. The flow
 runs on one thread with a fixed router seed, and ``make tile`` fails when it
-spends more than 400 core-seconds. Until the generator exists, ``make tile``
-reads a small mapped netlist, ``tests/cases/tile_stand_in.v``. The flow needs
-``tl_fill_1`` in the library and stops in ``make platform`` without it.
+spends more than 400 core-seconds. It reads the generator's netlist,
+``build/block/switchbox.v``, which ``make tile-netlist`` writes first. The
+small mapped netlist ``tests/cases/tile_stand_in.v`` serves the platform's
+tests. The flow needs ``tl_fill_1`` in the library and stops in ``make
+platform`` without it.
 
 The files of the platform are listed in the next table.
 

@@ -71,8 +71,10 @@ the drawn frame) and `fill_rails` (at least 20 aF from each rail to the
 substrate) bound what the filler adds. A layout that shorts the rails cannot
 be extracted, so it is caught by LVS before any bench runs.
 
-The rest of the plan (flip-flop, MUX2, tri-state buffer, buffer, tie cells
-and the switch-box tile) is not built yet and stands in `signoff/pending`.
+The switch-box tile (`block/`, `doc/switchbox.rst`) is placed and routed by
+OpenROAD from these cells. The rest of the plan (flip-flop, MUX2, tri-state
+buffer, buffer and tie cells, and the tile's long lines and CFG_DONE gating
+that need them) is not built yet and stands in `signoff/pending`.
 
 ## 2. Tools
 
