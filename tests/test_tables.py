@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from tarn.cells import MODULES
-from tarn.characterise import deck, kit, limits, logic, netlist, tables
+from tarn.characterise import deck, kit, limits, logic, netlist, spice, tables
 from tarn.characterise.netlist import NetlistError
 from tarn.characterise.spice import SpiceError
 from tarn.characterise.tables import TableError
@@ -36,6 +36,7 @@ FINER          = 10
 STEP_SHARE     = 0.005
 STEP_FLOOR     = 1e-3
 ENERGY_FACTOR  = 1.35
+LOAD_CHARGE    = 1e-3
 MUX4_ROWS      = (0, 2)
 MUX4_COLUMNS   = (0, 5, 6)
 
@@ -303,11 +304,6 @@ def test_mux4_keeps_to_finer_steps(mux4_steps):
     assert step_misses(mux4_steps["kit"], mux4_steps["finer"], TIMING, places) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "with the output-following step, rise plus fall energy of tl_mux4_1 at 0.18 pF is 9.05 fJ against "
-    "6.06 fJ with ten times finer steps at slew 0.174 ns (a factor of 1.49) and 7.66 against 5.59 fJ at "
-    "slew 0.0186 ns (1.37), beyond the 1.35 that signoff's arcs check allows; the internal energy is "
-    "under 4 % of the load's CV2 there"))
 def test_mux4_energy_keeps_to_finer_steps(mux4_steps):
     misses = []
     for (row_index, row), (column_index, column) in itertools.product(enumerate(MUX4_ROWS), enumerate(MUX4_COLUMNS)):
@@ -315,6 +311,31 @@ def test_mux4_energy_keeps_to_finer_steps(mux4_steps):
                         + mux4_steps[label]["fall_power"][row_index][column_index] for label in ("kit", "finer"))
         if not fine / ENERGY_FACTOR <= coarse <= fine * ENERGY_FACTOR:
             misses.append(f"[{row}][{column}] {coarse * 1e3:.2f} against {fine * 1e3:.2f} fJ")
+    assert misses == []
+
+
+def test_mux4_load_charge_is_its_capacitance_times_vdd(tmp_path):
+    """The load's integrated current against C * VDD, on the rows and loads
+    where meas INTEG, by Simpson's rule, missed it by up to 0.76 %."""
+    cell = logic.cell(MODULES["tl_mux4_1"])
+    corner = kit.corner("tt")
+    path = extracted("tl_mux4_1")
+    ports = netlist.ports(path, cell.name, cell.inputs + cell.outputs)
+    arc = next(arc for arc in logic.arcs(cell) if arc.name == "A0_X_positive")
+    program = deck.program(cell, arc, arc.states[0])
+    conventions = subset(kit.conventions(corner), (0, 4), (0, 6))
+    result = spice.run(tmp_path, deck.sweep_deck(cell, ports, program, corner, conventions, path),
+                       name="sweep", expect=6)
+    misses = []
+    for record in result.records:
+        if "row" not in record:
+            continue
+        load = conventions.loads[int(record["column"])] * 1e-12
+        for number, _ in program.measured():
+            charge = abs(record[deck.key("c", number)])
+            if abs(charge - load * corner.vdd) > LOAD_CHARGE * load * corner.vdd:
+                misses.append(f"[{record['row']:g}][{record['column']:g}] edge {number}: {charge:.6g} C "
+                              f"against {load * corner.vdd:.6g} C")
     assert misses == []
 
 

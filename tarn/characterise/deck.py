@@ -136,7 +136,12 @@ def measures(program, conventions, vdd):
     high = conventions.threshold("slew_upper_threshold_pct_rise") * vdd
     middle = conventions.threshold("output_threshold_pct_rise") * vdd
     trigger = conventions.threshold("input_threshold_pct_rise") * vdd
-    lines, names = [], []
+    # Charges by the trapezoid rule, as the simulator integrates them. meas
+    # INTEG takes Simpson's rule over equal steps, which trapezoidal ringing
+    # of the currents throws off by up to 0.8 % of the load's charge.
+    currents = ["vdd"] + sorted({f"l{segment.output.lower()}" for _, segment in program.measured()})
+    lines = [f"let {key('i' + current)} = integ(i(v{current}))" for current in currents]
+    names = []
     for number, segment in program.measured():
         begin = key("tb", number)
         windows, shorts = start(program, number)
@@ -152,8 +157,10 @@ def measures(program, conventions, vdd):
         first, second = (low, high) if segment.direction == "rise" else (high, low)
         lines.append(f"meas tran {key('s', number)} TRIG v({out}) VAL={first:.6g} TD=$&{begin} {crossing(segment.direction)} "
                      f"TARG v({out}) VAL={second:.6g} TD=$&{begin} {crossing(segment.direction)}")
-        lines.append(f"meas tran {key('q', number)} INTEG i(vvdd) FROM=$&{begin} TO=$&{key('te', number)}")
-        lines.append(f"meas tran {key('c', number)} INTEG i(vl{out}) FROM=$&{begin} TO=$&{key('te', number)}")
+        for kind, current in (("q", "vdd"), ("c", f"l{out}")):
+            for end, time in (("b", begin), ("e", key("te", number))):
+                lines.append(f"meas tran {key(kind + end, number)} FIND {key('i' + current)} AT=$&{time}")
+            lines.append(f"let {key(kind, number)} = {key(kind + 'e', number)} - {key(kind + 'b', number)}")
         lines.append(f"meas tran {key('a', number)} AVG i(vvdd) FROM=$&{key('tl', number)} TO=$&{begin}")
         lines.append(f"meas tran {key('b', number)} AVG i(vvdd) FROM=$&{key('tf', number)} TO=$&{key('te', number)}")
         names += [key(kind, number) for kind in "dsqcab"]
