@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from tarn.cells import MODULES
-from tarn.characterise import deck, kit, limits, logic, netlist, spice, tables
+from tarn.characterise import deck, kit, limits, logic, netlist, spice, static, tables
 from tarn.characterise.netlist import NetlistError
 from tarn.characterise.spice import SpiceError
 from tarn.characterise.tables import TableError
@@ -340,6 +340,79 @@ def test_mux4_load_charge_is_its_capacitance_times_vdd(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Points by alter
+# ------------------------------------------------------------------------------
+
+def netlist_pwl(line, values):
+    """A source line's PWL list, its expressions evaluated."""
+    inner = re.fullmatch(r"v\w+ \w+ 0 pwl\((.*)\)", line).group(1)
+    return [eval(item.strip("{}"), {}, dict(values)) for item in inner.split()]
+
+
+def composed_pwl(lines, pin, values):
+    """The PWL list that a point's alter gives a pin, from the composed coefficients."""
+    columns = {}
+    for line in lines:
+        match = re.fullmatch(rf"compose k_([wcrf])_{pin.lower()} values (.*)", line)
+        if match:
+            columns[match.group(1)] = [float(value) for value in match.group(2).split()]
+    assert sorted(columns) == ["c", "f", "r", "w"], f"{pin}: coefficients {sorted(columns)}"
+    return [w * values["w"] + c + r * values["ramp"] + f * values["fast"]
+            for w, c, r, f in zip(*(columns[kind] for kind in "wcrf"))]
+
+
+def programs_of(name):
+    cell = logic.cell(MODULES[name])
+    found = [(f"{name} {arc.name}", deck.program(cell, arc, arc.states[-1])) for arc in logic.arcs(cell)]
+    found.append((f"{name} capacitance", static.capacitance_program(cell)[0]))
+    return found
+
+
+@pytest.mark.parametrize("program", [pytest.param(program, id=label)
+                                     for name in ("tl_inv_1", "tl_cfglat_1", "tl_mux4_1")
+                                     for label, program in programs_of(name)])
+def test_altered_sources_match_the_netlist_sources(program):
+    """Different window, ramp, fast ramp and supply, so that a swapped
+    coefficient shows."""
+    values = {"w": 3.7e-9, "ramp": 0.29e-9, "fast": 0.031e-9, "vdd": 1.08}
+    lines = deck.shapes(program, values["vdd"], values["fast"])
+    for pin in program.initial:
+        expected = netlist_pwl(deck.source(pin, program), values)
+        assert composed_pwl(lines, pin, values) == pytest.approx(expected, rel=1e-12, abs=1e-21), pin
+
+
+def test_sweep_deck_alters_every_point_without_reset():
+    cell = logic.cell(MODULES["tl_mux4_1"])
+    corner = kit.corner("tt")
+    conventions = kit.conventions(corner)
+    arc = next(arc for arc in logic.arcs(cell) if arc.name == "A0_X_positive")
+    program = deck.program(cell, arc, arc.states[0])
+    text = deck.sweep_deck(cell, cell.inputs + cell.outputs + ["VDD", "VSS"], program, corner, conventions,
+                           extracted("tl_mux4_1"))
+    control = text.split(".control", 1)[1].splitlines()
+    points = len(conventions.slews) * len(conventions.loads) + 2
+    assert not [line for line in control if line.split()[:1] in (["reset"], ["alterparam"])]
+    assert sum(line.startswith("tran ") for line in control) == points
+    assert sum(line.startswith("alter @va0[pwl] = ") for line in control) == points
+    assert sum(line.startswith("alter cx = ") for line in control) == points
+    for pin, level in program.side.items():
+        value = f"{level * corner.vdd:.6g}"
+        assert sum(line == f"alter v{pin.lower()} = {value}" for line in control) == points, pin
+
+
+def test_search_of_states_that_differ_beyond_side_levels_fails():
+    cell = logic.cell(MODULES["tl_mux4_1"])
+    corner = kit.corner("tt")
+    conventions = kit.conventions(corner)
+    arc = next(arc for arc in logic.arcs(cell) if arc.name == "A0_X_positive")
+    first, second = (deck.program(cell, arc, state) for state in arc.states[:2])
+    second.segments = second.segments[:1]
+    with pytest.raises(ValueError, match="the side states of a search differ in more than side levels"):
+        deck.search_deck(cell, cell.inputs + cell.outputs + ["VDD", "VSS"], [first, second], corner,
+                         conventions, extracted("tl_mux4_1"), conventions.slews[3], conventions.loads[3], 8e-9)
+
+
+# ------------------------------------------------------------------------------
 # Side states and edges
 # ------------------------------------------------------------------------------
 
@@ -401,21 +474,58 @@ def open_sweep(tmp_path_factory):
     return error.value, folder / "sweep.log"
 
 
+def transients(log):
+    """Transient runs that reached their end, by ngspice's row count of each."""
+    return log.read_text(errors="replace").count("No. of Data Rows")
+
+
 def test_sweep_that_never_crosses_fails(open_sweep):
     error, _ = open_sweep
     assert "a measurement never crossed its threshold" in str(error)
-    assert "measure  d1" in str(error)
+    assert "measure  k_d1" in str(error)
+    assert "probe 0 at 0.001 pF gave k_d1 = 0" in str(error)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "deck.sweep_deck runs on after a probe's measurement fails: all 49 points are simulated with "
-    "windows built from an undefined probe value. With a 1000 pF largest load the run was still "
-    "going after 10 minutes of CPU, so a cell that cannot drive its load stalls the characteriser "
-    "instead of failing at once"))
 def test_sweep_stops_at_a_failed_probe(open_sweep):
     _, log = open_sweep
-    runs = log.read_text(errors="replace").count("Reset re-loads circuit")
-    assert runs <= 1, f"{runs - 1} transients ran after the failed first probe"
+    assert transients(log) == 1, "transients ran after the failed first probe"
+
+
+def inverter_sweep(folder, conventions):
+    cell = logic.cell(MODULES["tl_inv_1"])
+    corner = kit.corner("tt")
+    path = extracted("tl_inv_1")
+    ports = netlist.ports(path, cell.name, cell.inputs + cell.outputs)
+    (arc,) = logic.arcs(cell)
+    with pytest.raises(SpiceError) as error:
+        tables.sweep(cell, ports, arc, arc.states[0], corner, conventions, path, folder, [], "stop")
+    return str(error.value), folder / "sweep.log"
+
+
+def test_sweep_stops_at_a_failed_second_probe(tmp_path):
+    """1000 pF as the largest load, which the inverter cannot move past
+    half its swing within the second probe's window."""
+    conventions = kit.conventions(kit.corner("tt"))
+    template = dict(conventions.templates["TIMING_DELAY_7x7ds1"])
+    template["index_2"] = conventions.loads[:-1] + [1000.0]
+    conventions = dataclasses.replace(
+        conventions, templates=dict(conventions.templates, TIMING_DELAY_7x7ds1=template))
+    message, log = inverter_sweep(tmp_path, conventions)
+    assert "a measurement never crossed its threshold" in message
+    assert "measure  k_d1" in message
+    assert "probe 1 at 1000 pF gave k_d1 = 0" in message
+    assert transients(log) == 2, "transients ran after the failed second probe"
+
+
+def test_sweep_stops_at_a_probe_delay_that_is_not_positive(tmp_path):
+    """Input and output thresholds at 95 %: Y falls through 1.14 V before A
+    rises through it, so the first probe measures a negative delay."""
+    conventions = kit.conventions(kit.corner("tt"))
+    header = dict(conventions.header, input_threshold_pct_rise="95", output_threshold_pct_rise="95")
+    message, log = inverter_sweep(tmp_path, dataclasses.replace(conventions, header=header))
+    assert re.search(r"probe 0 at 0\.001 pF gave k_d1 = -[0-9.]+E-1[0-9], not a positive time, or its "
+                     r"measurement failed; the sweep stops before its points", message), message
+    assert transients(log) == 1, "transients ran after the first probe"
 
 
 # ------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ LEAD         = 0.02        # share of a segment before its end where the supply 
 LEAD_SHARE   = 0.25        # settling before the first segment, as a share of a segment
 END_SHARE    = 0.05        # run past the last segment's end, as a share of a segment
 OPTIONS      = ""
+STOPPED      = "the sweep stops before its points"
 SHORT        = 1.0137e-9   # a segment in which no output moves; off round numbers as below
 
 
@@ -178,13 +179,70 @@ def record(label, names):
     return f'echo "RESULT {label} ' + " ".join(f"{name}=$&{name}" for name in names) + '"'
 
 
-def run_lines(ramp, load, window, step, program):
-    """alterparam, reset and one transient of a point."""
+def coefficient(kind, pin):
+    """The control vector of one coefficient of a pin's PWL list."""
+    return key(f"{kind}_{pin.lower()}")
+
+
+def shapes(program, vdd, fast):
+    """Control lines composing the PWL coefficients of every changing pin.
+
+    A point's PWL list is W * window + C + R * ramp + F * fast, element by
+    element, in the order of source(), so its times add up as the netlist's
+    expressions do.
+    """
+    lines = [f"let {key('fast')} = {fast:.6g}"]
+    for pin, level in program.initial.items():
+        rows = [(0, 0, 0, 0), (0, level * vdd, 0, 0)]
+        for number, segment in enumerate(program.segments, 1):
+            if pin not in segment.changes:
+                continue
+            windows, shorts = start(program, number)
+            measured = segment.measured == pin
+            new = segment.changes[pin]
+            rows += [(windows, shorts * SHORT, 0, 0), (0, level * vdd, 0, 0),
+                     (windows, shorts * SHORT, int(measured), int(not measured)), (0, new * vdd, 0, 0)]
+            level = new
+        for kind, column in zip("wcrf", zip(*rows)):
+            lines.append(f"compose {coefficient(kind, pin)} values " + " ".join(f"{value:.12g}" for value in column))
+    return lines
+
+
+def run_lines(cell, program, vdd, ramp, load, window, step):
+    """Sources and loads of one point by alter, then its transient.
+
+    alter keeps the loaded circuit, where alterparam needs a reset that
+    reads the kit's models again.
+    """
     windows, shorts = start(program, len(program.segments) + 1)
-    return [f"alterparam ramp = {ramp}", f"alterparam cl = {load}", f"alterparam w = {window}",
-            "reset", f"set wv = {window}",
-            f"let k_stop = {windows + END_SHARE:g} * $wv + {shorts * SHORT:.6g}",
-            f"tran {step} $&k_stop 0 {step}"]
+    lines = [f"set wv = {window}", f"let {key('ramp')} = {ramp}"]
+    for pin in program.initial:
+        shape = key(f"pwl_{pin.lower()}")
+        lines += [f"let {shape} = {coefficient('w', pin)} * $wv + {coefficient('c', pin)} + "
+                  f"{coefficient('r', pin)} * {key('ramp')} + {coefficient('f', pin)} * {key('fast')}",
+                  f"alter @v{pin.lower()}[pwl] = {shape}"]
+    for pin, level in program.side.items():
+        lines.append(f"alter v{pin.lower()} = {level * vdd:.6g}")
+    for pin in cell.outputs:
+        lines.append(f"alter c{pin.lower()} = {load}")
+    lines += [f"let k_stop = {windows + END_SHARE:g} * $wv + {shorts * SHORT:.6g}",
+              f"tran {step} $&k_stop 0 {step}"]
+    return lines
+
+
+def probe_check(label, load, names):
+    """Control lines ending the deck when a probe's vector is missing or not positive.
+
+    A failed measurement leaves the vector at the 0 set before it, and the
+    log already holds ngspice's own error for it.
+    """
+    lines = []
+    for name in names:
+        lines += [f"if {name} le 0",
+                  f'echo "Error: probe {label} at {load * 1e12:g} pF gave {name} = $&{name}, not a positive '
+                  f'time, or its measurement failed; {STOPPED}"',
+                  "quit", "end"]
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -194,16 +252,17 @@ def run_lines(ramp, load, window, step, program):
 def search_deck(cell, ports, programs, corner, conventions, netlist, slew, load, window):
     """One point, every side state in turn; programs differ only in side levels."""
     base = programs[0]
+    for each in programs[1:]:
+        if (each.initial, each.segments, set(each.side)) != (base.initial, base.segments, set(base.side)):
+            raise ValueError(f"{cell.name}: the side states of a search differ in more than side levels")
     fast = conventions.slews[0] * 1e-9 / ramp_share(conventions)
     ramp = slew * 1e-9 / ramp_share(conventions)
     text = circuit(cell, ports, base, corner, netlist, fast)
-    lines = [".control", "set noaskquit"]
+    lines = [".control", "set noaskquit"] + shapes(base, corner.vdd, fast)
     step = max(STEP_FLOOR, min(ramp, window / WINDOWS) / STEPS)
     for number, each in enumerate(programs):
-        for pin, level in each.side.items():
-            lines.append(f"alterparam lv_{pin.lower()} = {level}")
-        lines += run_lines(f"{ramp:.6g}", f"{load * 1e-12:.6g}", f"{window:.6g}", f"{step:.6g}",
-                           each)
+        lines += run_lines(cell, each, corner.vdd, f"{ramp:.6g}", f"{load * 1e-12:.6g}", f"{window:.6g}",
+                           f"{step:.6g}")
         measured, names = measures(each, conventions, corner.vdd)
         lines += measured
         lines.append(record(f"state={number}", names))
@@ -226,6 +285,8 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
     holds its ramp and four times the expected delay and transition, and its
     maximum step is a 25th of that transition, or of a 20th of its input ramp
     where that is longer. ngspice breaks its step at the ramp's corners.
+    A probe without a positive delay and transition on every edge ends the
+    deck before the points.
     """
     share = ramp_share(conventions)
     slews = [slew * 1e-9 / share for slew in conventions.slews]
@@ -234,15 +295,19 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
     text = circuit(cell, ports, program, corner, netlist, fast)
     measured, names = measures(program, conventions, corner.vdd)
     edges = [number for number, _ in program.measured()]
-    lines = [".control", "set noaskquit"]
+    lines = [".control", "set noaskquit"] + shapes(program, corner.vdd, fast)
+    probed = [key(kind, number) for number in edges for kind in "ds"]
 
     # Probes
     # Probe windows and steps are kept off round numbers, because ngspice 45
     # stops with 'Timestep too small' where a step lands within rounding of a
     # ramp's corner, which round windows and steps made happen in the latch
     for label, load, window in (("p0", loads[0], PROBE_WINDOWS[0]), ("p1", loads[-1], PROBE_WINDOWS[1])):
-        lines += run_lines(f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}", f"{window / PROBE_STEPS:.6g}", program)
+        lines += run_lines(cell, program, corner.vdd, f"{fast:.6g}", f"{load:.6g}", f"{window:.6g}",
+                           f"{window / PROBE_STEPS:.6g}")
+        lines += [f"let {name} = 0" for name in probed]
         lines += measured
+        lines += probe_check(label[1], load, probed)
         lines += greatest(key(f"{label}d"), [key("d", number) for number in edges])
         lines += greatest(key(f"{label}s"), [key("s", number) for number in edges])
         lines += [f'set {label}d = "$&{key(label + "d")}"', f'set {label}s = "$&{key(label + "s")}"',
@@ -263,7 +328,7 @@ def sweep_deck(cell, ports, program, corner, conventions, netlist):
                 f"if k_em < {STEP_FLOOR:.6g}", f"let k_em = {STEP_FLOOR:.6g}", "end",
                 'set pw = "$&k_ew"', 'set pm = "$&k_em"',
             ]
-            lines += run_lines(f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm", program)
+            lines += run_lines(cell, program, corner.vdd, f"{ramp:.6g}", f"{load:.6g}", "$pw", "$pm")
             lines += measured
             lines.append(record(f"row={row} column={column} window=$pw", names))
             lines.append("destroy all")

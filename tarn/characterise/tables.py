@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from tarn.characterise import deck, spice
 
@@ -93,12 +94,28 @@ def energy(record, number, vdd, rising):
     return supplied - leakage - charged
 
 
+def stopped(log):
+    """The deck's own line naming the probe that ended a sweep, if any."""
+    if not log.is_file():
+        return ""
+    for line in log.read_text(errors="replace").splitlines():
+        if deck.STOPPED in line:
+            return line.strip().removeprefix("Error: ")
+    return ""
+
+
 def sweep(cell, ports, arc, state, corner, conventions, netlist, folder, jobs, label):
     program = deck.program(cell, arc, state)
     numbers = edges(program)
     text = deck.sweep_deck(cell, ports, program, corner, conventions, netlist)
     rows, columns = len(conventions.slews), len(conventions.loads)
-    result = spice.run(folder, text, name="sweep", expect=rows * columns + 2)
+    try:
+        result = spice.run(folder, text, name="sweep", expect=rows * columns + 2)
+    except spice.SpiceError as error:
+        stop = stopped(Path(folder) / "sweep.log")
+        if stop:
+            raise spice.SpiceError(f"{error}\n{stop}") from None
+        raise
     jobs.append(Job(cell.name, corner.name, f"{arc.name}/{label}", result.core_seconds))
     points = [record for record in result.records if "row" in record]
     tables = {key: [[None] * columns for _ in range(rows)] for key in
