@@ -297,7 +297,10 @@ def mux4_steps(tmp_path_factory):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "deck.sweep_deck's maximum step is a 25th of the output's expected transition, 152 ps at 0.3 pF, "
     "which is coarse for the MUX4's internal stages: at slew 0.0186 ns cell_fall is 1.1628 ns against "
-    "1.1539 ns (0.18 pF) and 1.8265 against 1.8128 ns (0.3 pF) with ten times finer steps"))
+    "1.1539 ns (0.18 pF) and 1.8265 against 1.8128 ns (0.3 pF) with ten times finer steps. On the full "
+    "index 112 of 1568 MUX4 delay and transition entries at tt and 111 at ss miss 0.5 % or 1 ps, by at "
+    "most 1.98 % (cell_fall of an S0 arc, 1.9211 against 1.9599 ns at slew 0.3294 ns and 0.3 pF), and "
+    "none misses the 5 % or 2 ps of signoff's arcs check"))
 def test_mux4_keeps_to_finer_steps(mux4_steps):
     places = [(f"{row}][{column}", (row_index, column_index), (row_index, column_index))
               for row_index, row in enumerate(MUX4_ROWS) for column_index, column in enumerate(MUX4_COLUMNS)]
