@@ -58,25 +58,40 @@ the two edges choose different states each is swept in its own.
 One ngspice process sweeps a whole table. Each point is a transient in which
 the input moves up and then down, so one point gives both edges. The
 latch's GATE arc writes a 1 and then a 0, with D set up in short segments
-between.
+between. Between points the control block alters the sources and the load in
+place, because a reset reads the kit's models again, which took 85 ms a
+point on ``tl_mux4_1`` in a one-off timing. A probe whose measurement fails
+ends the deck at once.
 
 Two probes at the smallest slew, one at the smallest and one at the largest
 load, give the output's delay and transition as lines in load. Each point's
 segment then holds its ramp and four times its expected delay and
 transition, and its maximum time step is a 25th of the expected transition,
 or of a 20th of the input ramp or half the expected delay where these are
-longer. ngspice breaks its step at the ramp's corners. Against runs with a
-tenth of that step, every delay and transition of ``tl_inv_1`` at tt lay
-within 0.4 %, and those of the latch's GATE arc within 1.0 % (the largest at
-0.3 pF).
+longer. ngspice breaks its step at the ramp's corners. The probes' windows
+and steps are kept off round numbers, because ngspice 45 stops with
+"Timestep too small" where a step lands within rounding of a ramp's corner,
+which round values made happen in the latch.
+
+``tests/test_tables.py`` holds rows 0 and 6 of ``tl_inv_1`` at tt to runs
+with a tenth of the step, within 0.5 % or 1 ps. A one-off run of the three
+cells at both corners with a tenth of the step, outside CI, found no entry
+beyond 5 % or 2 ps, but 223 of the 1,568 delay and transition entries of
+``tl_mux4_1`` beyond 0.5 % or 1 ps, the worst 1.98 % (a ``cell_fall`` of an
+S0 arc at 0.3 pF), and up to 1.01 % in the latch
+(``release1:characterise:step-multistage``).
 
 1.3 Energy, leakage and capacitance
 -----------------------------------
 
 The internal energy of an edge is the energy drawn from VDD over its segment,
 less the leakage of the states before and after it, and less the energy that
-charges the load where the output rises. The load's charge is integrated over
-the same time points as the supply's, which makes their step errors cancel.
+charges the load where the output rises. Both charges are integrated by the
+trapezoid rule over the simulator's own time points, as the simulator
+integrates them, so their step errors cancel. ``meas INTEG`` is not used,
+because it takes Simpson's rule over equal steps, which the step-to-step
+ringing of trapezoidal currents threw off by up to 0.8 % of the load's
+charge, more than the internal energy at the largest loads.
 An input edge that pushes charge back into VDD through the gate overlap gives
 a small negative ``fall_power`` for ``tl_inv_1``, which a second deck shows too.
 
@@ -184,3 +199,95 @@ Icarus Verilog 13 with ``-gspecify`` simulates the path delays, including the
 conditions and edge paths. It parses the timing checks and ignores them with
 a warning, so a setup, hold or width violation is not flagged in an Icarus
 simulation.
+
+3. Figures
+==========
+
+The next table compares one grid point of each central cell with its nearest
+``sg13g2_stdcell`` cell, from the committed Liberty files (``make views`` on
+commit 821674b) and the kit's own. The delays are at slew 0.3294 ns and load
+0.0648 pF, as rise and fall. Capacitance is that of the arc's input pin, and
+leakage is ``cell_leakage_power``. The kit's figures are in parentheses.
+
+=============== ============== ====== ============= ============== ============ ============
+Cell            Arc            Corner Delay (ns)    Kit delay (ns) Pin (fF)     Leakage (pW)
+=============== ============== ====== ============= ============== ============ ============
+tl_inv_1        A to Y         tt     0.424 / 0.363 0.363 / 0.337  2.44 (2.87)  34.7 (63.0)
+tl_mux4_1       A0 to X        tt     0.870 / 0.644 0.443 / 0.440  9.23 (2.78)  124 (465)
+tl_cfglat_1     D to Q         tt     0.506 / 0.456 0.444 / 0.388  4.30 (2.28)  86.6 (369)
+tl_cfglat_1     GATE to Q      tt     0.516 / 0.422 0.420 / 0.396  2.42 (2.28)  86.6 (369)
+tl_inv_1        A to Y         ss     0.596 / 0.524 0.489 / 0.460  2.36 (2.70)  174 (307)
+tl_mux4_1       A0 to X        ss     1.346 / 1.010 0.662 / 0.664  9.26 (2.56)  739 (2354)
+tl_cfglat_1     D to Q         ss     0.758 / 0.687 0.673 / 0.601  4.30 (2.13)  439 (1701)
+tl_cfglat_1     GATE to Q      ss     0.803 / 0.675 0.634 / 0.614  2.36 (2.13)  439 (1701)
+=============== ============== ====== ============= ============== ============ ============
+
+The cells are smaller than the kit's (4.032, 24.192 and 10.08 um2 against
+5.4432, 38.1024 and 30.8448) and leak less, and they are slower.
+``tl_mux4_1`` is about twice as slow, because its output buffer is N 0.30 um
+and P 0.34 um against the kit's 0.74 and 1.12 (``release1:mux4:drive``), and
+its data pins see the tree's selected path and the buffer's input. Its
+``max_capacitance`` is 0.197 pF at tt and 0.124 pF at ss, where the kit's is
+0.3 pF. With slow GATE and D edges the latch's setup for a falling D grows to
+1.48 ns at tt (``release1:cfglat:slow-gate``).
+
+signoff simulates every delay and slew table, setup, hold and pulse width,
+capacitance, leakage and energy at grid points of its own. It does not
+simulate three-state disable arcs, which no cell has yet.
+
+4. Cross-checks
+===============
+
+Each kind of figure that signoff does not simulate again, and one point of
+each of those it does, is compared with a second simulation or a hand
+calculation by a test that CI runs. The comparisons are listed in the next
+table.
+
+========================= ============================================================== ==============================
+Figure                    Second method                                                  Test
+========================= ============================================================== ==============================
+Delay and transition      a separate deck of ``tl_inv_1`` at tt, both edges, 2 % or 1 ps ``tests/test_tables.py``
+Energy                    the supply energy of a separate deck less CV2, at 1 fF         ``tests/test_tables.py``
+Step control              a tenth of the step, 0.5 % or 1 ps                             ``tests/test_tables.py``
+``max_capacitance``       the transition at that load in a separate deck, 2 %            ``tests/test_tables.py``
+Setup                     a 1 ps sweep of D's arrival in a separate deck                 ``tests/test_constraints.py``
+Leakage                   the power of every source at a DC operating point, 2 %         ``tests/test_static.py``
+Pin capacitance           a separate charge deck, 3 %                                    ``tests/test_static.py``
+Core-seconds              the operating system's count for the child processes           ``tests/test_characterise.py``
+Verilog delays and limits the named entry of each Liberty table                          ``tests/test_specify.py``
+========================= ============================================================== ==============================
+
+5. Budget
+=========
+
+The whole first-release library at two corners must be characterised within
+2,400 core-seconds. The characteriser prints its core-seconds for each cell
+and corner and writes them to ``build/lib/core_seconds.csv``.
+``tarn/characterise/budget.py`` adds the cells not built yet, each as a
+measured cell times the ratio of its sweeps, and fails ``make liberty`` over
+the budget. The figures of the run that made the committed Liberty (``make
+views`` on commit 821674b, 8 workers on an 8-core machine shared with other
+work, 203 s of wall time) are given in the next table.
+
+============== ====================== ==============
+Cell           Source                 Core-seconds
+============== ====================== ==============
+tl_inv_1       measured, tt and ss    13.8
+tl_cfglat_1    measured, tt and ss    185.6
+tl_mux4_1      measured, tt and ss    597.6
+tl_tap_1       no ngspice run         0
+tl_fill_1      no ngspice run         0
+tl_cfgff_1     3 x tl_cfglat_1        556.8
+tl_mux2_1      0.4 x tl_mux4_1        239.0
+tl_ebufn_1     4 x tl_inv_1           55.2
+tl_buf_1       1.5 x tl_inv_1         20.7
+tl_tiehi       0.2 x tl_inv_1         2.8
+tl_tielo       0.2 x tl_inv_1         2.8
+Library                               1674.3
+============== ====================== ==============
+
+``tl_mux4_1`` takes three quarters of the measured time. It has eight arcs,
+and for six of them the slowest side states of the rise and the fall differ,
+so each of those arcs is swept twice. In a run before the sweeps altered
+their sources in place (commit da5d81a, 6 workers), the same cells took 915
+core-seconds. Runs on a loaded machine differed by about 10 %.
