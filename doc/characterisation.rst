@@ -76,9 +76,9 @@ which round values made happen in the latch.
 ``tests/test_tables.py`` holds rows 0 and 6 of ``tl_inv_1`` at tt to runs
 with a tenth of the step, within 0.5 % or 1 ps. A one-off run of the three
 cells at both corners with a tenth of the step, outside CI, found no entry
-beyond 5 % or 2 ps, but 223 of the 1,568 delay and transition entries of
-``tl_mux4_1`` beyond 0.5 % or 1 ps, the worst 1.98 % (a ``cell_fall`` of an
-S0 arc at 0.3 pF), and up to 1.01 % in the latch
+beyond 5 % or 2 ps, but 112 of the 1,568 delay and transition entries of
+``tl_mux4_1`` at tt and 111 at ss beyond 0.5 % or 1 ps, the worst 1.98 % (a
+``cell_fall`` of an S0 arc at 0.3 pF), and up to 1.01 % in the latch
 (``release1:characterise:step-multistage``).
 
 1.3 Energy, leakage and capacitance
