@@ -25,9 +25,12 @@ The present build holds the height study (``tarn/template.py`` with
 ``tests/test_template.py``, and ``make study`` with ``tarn/height.py``), the
 PCells with ``EulerPair``, the Euler placement (``tarn/euler.py``), the
 hit-point count (``tarn/access.py``), the cells ``tl_inv_1``, ``tl_tap_1``,
-``tl_cfglat_1`` and ``tl_mux4_1`` with their LEF and Verilog, the retention
-bench, and ``signoff run signoff/tarn.toml`` in CI with the drc, abutment,
-lvs, pex, lef, original, logic, spec and faults checks on those cells.
+``tl_cfglat_1``, ``tl_mux4_1`` and ``tl_fill_1`` with their LEF, Verilog and
+Liberty, the characteriser (``tarn/characterise``), the retention, tap and
+filler benches, the switch-box tile with its generator, testbench, platform
+and flow (``block/``), and ``signoff run signoff/tarn.toml`` in CI with the
+drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec,
+rebuilt and faults checks.
 
 2. Findings
 ===========
@@ -97,8 +100,10 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
      - Core-seconds printed for each cell and corner in CI, written with
        their run in ``doc/characterisation.rst``. A miss stands in
        ``signoff/pending`` with the measured figure.
-     - Open, built by the issue "Liberty of the central cells at tt and ss
-       from the project's own ngspice runs". Not measured yet.
+     - Covered. ``make liberty`` in CI prints the core-seconds of each cell
+       and corner, and ``tarn/characterise/budget.py`` fails it when the
+       estimate for the first-release library passes 2,400. The figures are
+       in ``doc/characterisation.rst``, section 5, with their run.
    * - R4
      - signoff copies ``build/`` with the clean GDS, so a fault patched into
        a cell's Python source still passes LVS. With ``make`` as the build,
@@ -145,10 +150,11 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        SYNTH_NETLIST_FILES, so Yosys synthesis does not run. At least one
        long line has two or more ``tl_ebufn_1`` drivers.
      - The tile flow in CI and the routed check of ``signoff run``.
-     - Open, built by the issue "Switch-box tile placed and routed by
-       OpenROAD, signed off by the routed check". ``make tile-netlist``
-       writes the mapped netlist (``block/switchbox.py``). The line with two
-       drivers needs ``tl_ebufn_1``.
+     - Partly covered. ``make tile`` in CI reads the mapped netlist of
+       ``make tile-netlist`` (``block/switchbox.py``) through
+       SYNTH_NETLIST_FILES, and the routed check of ``signoff run`` judges
+       its 6_final.odb and 6_final.gds. The line with two drivers needs
+       ``tl_ebufn_1``, which no open issue builds yet.
    * - R7
      - signoff's arcs check does not simulate three-state disable arcs. A
        characteriser that wrote the 1 to Z delay into cell_rise (0 to Z in
@@ -161,9 +167,11 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        simulate these arcs.
      - A product test that compares one grid point of a disable arc with a
        second ngspice deck.
-     - Open. The characteriser comes with the issue "Liberty of the central
-       cells at tt and ss from the project's own ngspice runs", but the only
-       three-state cell, ``tl_ebufn_1``, is built by no open issue yet.
+     - Open. The characteriser (``tarn/characterise``) writes no
+       three-state arc yet, and the only three-state cell, ``tl_ebufn_1``, is
+       built by no open issue yet (``release1:test:disable-arc``).
+       ``doc/characterisation.rst`` states that signoff does not simulate
+       these arcs.
    * - R8
      - The retention row at 10 MHz on D with a 1 ns step took about 570 s
        of simulation for each millisecond held on an 18-device latch. The
@@ -247,7 +255,9 @@ written with the run that made it.
      - Measured
    * - Characterisation of the library at tt and ss (R3)
      - at most 2,400 core-seconds
-     - not measured yet
+     - 797 core-seconds measured for the five cells built, and an estimate
+       of 1,674 for the first release, in ``make views`` on commit 821674b
+       (``doc/characterisation.rst``, section 5)
    * - Retention bench with its fault (R8)
      - about 5 minutes on two cores
      - 104 s of wall time, 197 core-seconds, for both corners in
@@ -263,4 +273,6 @@ written with the run that made it.
      - not measured yet
    * - Tile through ORFS (R6)
      - at most 400 core-seconds
-     - not measured yet
+     - 83.5 core-seconds in ``make tile`` on the generator's tile, as
+       ``doc/switchbox.rst`` gives with its run. ``tarn/flowtime.py``
+       fails ``make tile`` past 400.
