@@ -492,9 +492,9 @@ given in the next table.
 The run fails when the SPEF leaves a driver unannotated or partly annotated,
 when no path runs from a ``*_IN`` port to a ``*_OUT`` port, when either
 output edge has no hop, and when a record of OpenSTA cannot be read. The
-flow's SPEF annotates all 84 nets of the tile. Each run also works out its
-worst hop by hand and fails when OpenSTA differs from it by more than 5 %.
-The hand sum is the Elmore delay of the two wires from the SPEF, with the
+flow's SPEF annotates all 84 nets of the tile. Each run also adds up its
+worst hop in the way of a hand calculation, and fails when OpenSTA differs
+from that sum by more than 5 %. The sum is the Elmore delay of the two wires from the SPEF, with the
 pin capacitances from the Liberty, plus the MUX4's ``cell_rise`` or
 ``cell_fall`` interpolated at the stated slew and the output net's whole
 capacitance. The Elmore delay is an upper bound of a wire's 50 % delay,

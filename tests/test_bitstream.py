@@ -27,7 +27,7 @@ def path_file(tmp_path, *lines):
 
 
 # ------------------------------------------------------------------------------
-# Frames by hand
+# Frames worked out from the addressing rule
 # ------------------------------------------------------------------------------
 
 def test_one_turn_by_hand():

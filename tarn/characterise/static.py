@@ -227,9 +227,10 @@ def capacitance_deck(cell, ports, corner, conventions, netlist):
     load = conventions.loads[0] * 1e-12
     text = deck.circuit(cell, ports, program, corner, netlist, ramp)
 
-    # Trapezoidal integration here, because INTEG sums the source current by
-    # the trapezoid rule and so conserves the charge. With Gear the sum
-    # missed about 5 % at four steps a ramp.
+    # Trapezoidal integration here, because with Gear the charge came out
+    # about 5 % short at four steps a ramp. meas INTEG takes Simpson's rule
+    # over equal steps, which differed from a trapezoid sum of the same
+    # current by up to 0.65 % on tl_mux4_1 at tt.
     lines = [".control", "set noaskquit",
              f"alterparam w = {EDGE_WINDOW:.6g}", f"alterparam cl = {load:.6g}", "reset",
              f"tran {ramp / EDGE_STEPS:.6g} {(len(program.segments) + 0.3) * EDGE_WINDOW:.6g} 0 "
