@@ -1,5 +1,5 @@
 # ==============================================================================
-# tarn/liberty.py : reader of Liberty text and its tables
+# tarn/liberty.py : reader of Liberty text, tables and expressions
 # ==============================================================================
 
 import math
@@ -367,3 +367,107 @@ def table(group, library):
             raise LibertyError(f"{where}: {group.kind} row {number} holds {count(len(row), 'value')} for "
                                f"{len(indices[1])} in index_2")
     return Table(group, variables, indices, values)
+
+
+# ------------------------------------------------------------------------------
+# Boolean expressions
+# ------------------------------------------------------------------------------
+
+EXPRESSION_TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([01](?![A-Za-z0-9_]))|([!'&*|+^()])")
+CONSTANTS = ("0", "1")
+
+
+class Expression:
+    """Liberty's boolean grammar: ! and ' above ^, above & * and a space, above | +."""
+
+    def __init__(self, text, names, what="an input of the module"):
+        self.text, self.names, self.what, self.parts = text, names, what, []
+        position = 0
+        while position < len(text):
+            if text[position].isspace():
+                position += 1
+                continue
+            match = EXPRESSION_TOKEN.match(text, position)
+            if not match:
+                self.fail(f"has {text[position:]!r}, which cannot be read")
+            self.parts.append(match.group())
+            position = match.end()
+        if not self.parts:
+            self.fail("is empty")
+        self.position = 0
+        self.tree = self.any()
+        if self.position < len(self.parts):
+            self.fail(f"has {' '.join(self.parts[self.position:])!r} left over")
+
+    def fail(self, message):
+        raise ValueError(f"{self.text!r} {message}")
+
+    def peek(self):
+        return self.parts[self.position] if self.position < len(self.parts) else None
+
+    def chain(self, kind, operators, below, adjacent=False):
+        items = [below()]
+        while True:
+            part = self.peek()
+            if part is not None and part in operators:
+                self.position += 1
+            elif not (adjacent and part is not None and (part in "!(" or part[0].isalnum() or part[0] == "_")):
+                break
+            items.append(below())
+        return items[0] if len(items) == 1 else (kind, items)
+
+    def any(self):
+        return self.chain("or", ("|", "+"), self.every)
+
+    def every(self):
+        return self.chain("and", ("&", "*"), self.either, adjacent=True)
+
+    def either(self):
+        return self.chain("xor", ("^",), self.unary)
+
+    def unary(self):
+        part = self.peek()
+        if part == "!":
+            self.position += 1
+            node = ("not", self.unary())
+        else:
+            node = self.primary()
+        while self.peek() == "'":
+            self.position += 1
+            node = ("not", node)
+        return node
+
+    def primary(self):
+        part = self.peek()
+        if part is None:
+            self.fail("ends where an operand should follow")
+        self.position += 1
+        if part == "(":
+            node = self.any()
+            if self.peek() != ")":
+                self.fail("has a '(' that is not closed")
+            self.position += 1
+            return node
+        if part in CONSTANTS:
+            return ("constant", part)
+        if part[0].isalpha() or part[0] == "_":
+            if part not in self.names:
+                self.fail(f"names {part}, which is not {self.what}")
+            return ("name", part)
+        self.fail(f"has {part!r} where an operand should be")
+
+    def evaluate(self, levels, node=None):
+        """The expression's value for a mapping of names to levels."""
+        kind, content = self.tree if node is None else node
+        if kind == "name":
+            return bool(levels[content])
+        if kind == "constant":
+            return content == "1"
+        if kind == "not":
+            return not self.evaluate(levels, content)
+        values = [self.evaluate(levels, item) for item in content]
+        if kind == "and":
+            return all(values)
+        if kind == "or":
+            return any(values)
+        return sum(values) % 2 == 1

@@ -85,104 +85,25 @@ def model(module, library=None, source=None):
 # Conditions
 # ------------------------------------------------------------------------------
 
-CONDITION_TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([01](?![A-Za-z0-9_]))|([!'&*|+^()])")
 JOINS = {"and": " && ", "or": " || ", "xor": " ^ "}
 CONSTANTS = {"0": "1'b0", "1": "1'b1"}
 
 
-class Condition:
-    """Liberty's boolean grammar: ! and ' above ^, above & * and a space, above | +."""
-
-    def __init__(self, text, names):
-        self.text, self.names, self.parts = text, names, []
-        position = 0
-        while position < len(text):
-            if text[position].isspace():
-                position += 1
-                continue
-            match = CONDITION_TOKEN.match(text, position)
-            if not match:
-                self.fail(f"has {text[position:]!r}, which cannot be read")
-            self.parts.append(match.group())
-            position = match.end()
-        if not self.parts:
-            self.fail("is empty")
-        self.position = 0
-        self.tree = self.any()
-        if self.position < len(self.parts):
-            self.fail(f"has {' '.join(self.parts[self.position:])!r} left over")
-
-    def fail(self, message):
-        raise ValueError(f"{self.text!r} {message}")
-
-    def peek(self):
-        return self.parts[self.position] if self.position < len(self.parts) else None
-
-    def chain(self, kind, operators, below, adjacent=False):
-        items = [below()]
-        while True:
-            part = self.peek()
-            if part is not None and part in operators:
-                self.position += 1
-            elif not (adjacent and part is not None and (part in "!(" or part[0].isalnum() or part[0] == "_")):
-                break
-            items.append(below())
-        return items[0] if len(items) == 1 else (kind, items)
-
-    def any(self):
-        return self.chain("or", ("|", "+"), self.every)
-
-    def every(self):
-        return self.chain("and", ("&", "*"), self.either, adjacent=True)
-
-    def either(self):
-        return self.chain("xor", ("^",), self.unary)
-
-    def unary(self):
-        part = self.peek()
-        if part == "!":
-            self.position += 1
-            node = ("not", self.unary())
-        else:
-            node = self.primary()
-        while self.peek() == "'":
-            self.position += 1
-            node = ("not", node)
-        return node
-
-    def primary(self):
-        part = self.peek()
-        if part is None:
-            self.fail("ends where an operand should follow")
-        self.position += 1
-        if part == "(":
-            node = self.any()
-            if self.peek() != ")":
-                self.fail("has a '(' that is not closed")
-            self.position += 1
-            return node
-        if part in CONSTANTS:
-            return ("name", CONSTANTS[part])
-        if part[0].isalpha() or part[0] == "_":
-            if part not in self.names:
-                self.fail(f"names {part}, which is not an input of the module")
-            return ("name", part)
-        self.fail(f"has {part!r} where an operand should be")
-
-    def verilog(self, node=None, inner=False):
-        node = self.tree if node is None else node
-        kind, content = node
-        if kind == "name":
-            return content
-        if kind == "not":
-            return "!" + self.verilog(content, True)
-        text = JOINS[kind].join(self.verilog(item, True) for item in content)
-        return f"({text})" if inner else text
+def rendered(node, inner=False):
+    kind, content = node
+    if kind == "name":
+        return content
+    if kind == "constant":
+        return CONSTANTS[content]
+    if kind == "not":
+        return "!" + rendered(content, True)
+    text = JOINS[kind].join(rendered(item, True) for item in content)
+    return f"({text})" if inner else text
 
 
 def condition(text, names):
     """A Liberty boolean expression as a Verilog condition, with every grouping in parentheses."""
-    return Condition(text, names).verilog()
+    return rendered(liberty.Expression(text, names).tree)
 
 
 # ------------------------------------------------------------------------------

@@ -3,12 +3,9 @@
 # ==============================================================================
 
 import itertools
-import re
 from dataclasses import dataclass, field
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!*+^&|()01]))")
-PYTHON = {"!": " not ", "*": " and ", "&": " and ", "+": " or ", "|": " or ", "^": " != ",
-          "(": "(", ")": ")", "0": " False ", "1": " True "}
+from tarn.liberty import Expression
 
 
 class LogicError(ValueError):
@@ -16,25 +13,12 @@ class LogicError(ValueError):
 
 
 def compile_function(function, names):
-    """A Liberty function string as a Python predicate over a dict of levels."""
-    parts, position = [], 0
-    text = function.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            raise LogicError(f"function {function!r}: cannot read {text[position:]!r}")
-        name, operator = match.groups()
-        if name is not None:
-            if name not in names:
-                raise LogicError(f"function {function!r}: {name} is not a pin or state")
-            parts.append(f" bool(levels[{name!r}]) ")
-        else:
-            parts.append(PYTHON[operator])
-        position = match.end()
-    if not parts:
-        raise LogicError("empty function")
-    code = compile("".join(parts).strip(), "<function>", "eval")
-    return lambda levels: bool(eval(code, {}, {"levels": levels}))
+    """A Liberty function string as a predicate over a dict of levels."""
+    try:
+        expression = Expression(function.strip(), names, what="a pin or state")
+    except ValueError as error:
+        raise LogicError(f"function {error}") from None
+    return expression.evaluate
 
 
 # ------------------------------------------------------------------------------
