@@ -109,27 +109,21 @@ def header(out, corner, conventions, generator):
     out.close()
     out.attribute("default_operating_conditions", name)
     slews, loads, constraints = conventions.slews, conventions.loads, conventions.constraint_slews
-    out.open(f"lu_table_template ({DELAY})")
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.line(f"index_1 ({index(slews)});")
-    out.line(f"index_2 ({index(loads)});")
-    out.close()
-    out.open(f"power_lut_template ({POWER})")
-    out.attribute("variable_1", "input_transition_time")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.line(f"index_1 ({index(slews)});")
-    out.line(f"index_2 ({index(loads)});")
-    out.close()
-    out.open(f"lu_table_template ({CONSTRAINT})")
-    out.attribute("variable_1", "constrained_pin_transition")
-    out.attribute("variable_2", "related_pin_transition")
-    out.line(f"index_1 ({index(constraints)});")
-    out.line(f"index_2 ({index(constraints)});")
-    out.close()
-    out.open(f"lu_table_template ({WIDTH})")
-    out.attribute("variable_1", "constrained_pin_transition")
-    out.line(f"index_1 ({index(constraints)});")
+    template(out, "lu_table_template", DELAY, ("input_net_transition", slews),
+             ("total_output_net_capacitance", loads))
+    template(out, "power_lut_template", POWER, ("input_transition_time", slews),
+             ("total_output_net_capacitance", loads))
+    template(out, "lu_table_template", CONSTRAINT, ("constrained_pin_transition", constraints),
+             ("related_pin_transition", constraints))
+    template(out, "lu_table_template", WIDTH, ("constrained_pin_transition", constraints))
+
+
+def template(out, kind, name, *axes):
+    out.open(f"{kind} ({name})")
+    for number, (variable, _) in enumerate(axes, 1):
+        out.attribute(f"variable_{number}", variable)
+    for number, (_, values) in enumerate(axes, 1):
+        out.line(f"index_{number} ({index(values)});")
     out.close()
 
 
