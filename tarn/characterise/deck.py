@@ -70,7 +70,7 @@ def program(cell, arc, state):
 # ------------------------------------------------------------------------------
 
 def start(program, number):
-    """A segment's start time as counts of the lead, measured and short segments."""
+    """A segment's start time: windows (the lead and the long segments before it) and short segments."""
     before = program.segments[:number - 1]
     windows = sum(1 for segment in before if segment.long)
     return LEAD_SHARE + windows, len(before) - windows

@@ -49,6 +49,22 @@ def echo(label, names):
     return f'echo "{spice.RECORD} {label} ' + " ".join(f"{key}=$&{vector}" for key, vector in names.items()) + '"'
 
 
+def numbered(records, label, keys, count, log):
+    """Records by their number under label, each once and with its keys."""
+    found = {}
+    for record in records:
+        missing = [key for key in (label, *keys) if key not in record]
+        if missing:
+            raise StaticError(f"{log}: a record lacks {', '.join(missing)}: {record}")
+        number = record[label]
+        if number != int(number) or not 0 <= number < count:
+            raise StaticError(f"{log}: record names {label} {number:g}, not one of 0 to {count - 1}")
+        if int(number) in found:
+            raise StaticError(f"{log}: {label} {int(number)} is recorded twice")
+        found[int(number)] = record
+    return found
+
+
 def rail(value, level, vdd):
     return abs(value - level * vdd) <= RAIL * vdd
 
@@ -128,17 +144,7 @@ def read_leakage(cell, states, records, vdd, log="leakage"):
     that it drives and through gate oxide, so the inputs count as well as
     VDD. An input held low gives none.
     """
-    by_state = {}
-    for record in records:
-        missing = [key for key in ("state", "a", "b") if key not in record]
-        if missing:
-            raise StaticError(f"{log}: a record lacks {', '.join(missing)}: {record}")
-        number = record["state"]
-        if number != int(number) or not 0 <= number < len(states):
-            raise StaticError(f"{log}: record names state {number:g}, not one of 0 to {len(states) - 1}")
-        if int(number) in by_state:
-            raise StaticError(f"{log}: state {int(number)} is recorded twice")
-        by_state[int(number)] = record
+    by_state = numbered(records, "state", ("a", "b"), len(states), log)
     found = []
     for number, state in enumerate(states):
         when = logic.state_when(cell, state)
@@ -255,17 +261,7 @@ def read_capacitance(cell, edges, records, vdd, log="capacitance"):
     rise and negative on a fall. A pin with more edges of one direction in
     its program takes their mean.
     """
-    by_edge = {}
-    for record in records:
-        missing = [key for key in ("edge", "q") if key not in record]
-        if missing:
-            raise StaticError(f"{log}: a record lacks {', '.join(missing)}: {record}")
-        number = record["edge"]
-        if number != int(number) or not 0 <= number < len(edges):
-            raise StaticError(f"{log}: record names edge {number:g}, not one of 0 to {len(edges) - 1}")
-        if int(number) in by_edge:
-            raise StaticError(f"{log}: edge {int(number)} is recorded twice")
-        by_edge[int(number)] = record
+    by_edge = numbered(records, "edge", ("q",), len(edges), log)
     charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for number, (pin, _, direction, segment) in enumerate(edges):
         record = by_edge.get(number)
