@@ -20,9 +20,9 @@ XMN6 LOW S1_B TREE VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP6 LOW S1 TREE VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
 XMN7 HIGH S1 TREE VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP7 HIGH S1_B TREE VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
-* output buffer
+* output buffer, the second stage at the drive of sg13g2_mux4_1
 XMN8 TREE_B TREE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP8 TREE_B TREE VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
-XMN9 X TREE_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP9 X TREE_B VDD VDD sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+XMN9 X TREE_B VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1 m=1
+XMP9 X TREE_B VDD VDD sg13_lv_pmos w=1.47u l=0.13u ng=1 m=1
 .ends tl_mux4_1
