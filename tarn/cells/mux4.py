@@ -403,7 +403,15 @@ FIVE_COLUMNS = (
     ("INV1", "S1", "S1"),
     ("INV8", "TREE", "TREE"),
     ("INV9", "TREE_B", "TREE_B"),
+    ("INV9B", "TREE_B", "TREE_B"),
+    ("INV9C", "TREE_B", "TREE_B"),
 )
+
+# The output inverter is wider than the bands, so it is drawn as three equal
+# fingers in each row, which lvs merges. The N fingers stay at 0.30 um, so that
+# their gate contacts on the lower track keep Gat.d from the N Activ.
+OUTPUT_FINGERS = ("INV9", "INV9B", "INV9C")
+FINGER_WIDTHS = (0.30, 0.49)
 
 # Diffusion nets at each boundary, n row then p row, a|b at a break
 FIVE_NETS = (
@@ -418,19 +426,27 @@ FIVE_NETS = (
     ("VSS", "VDD"),
     ("TREE_B|X", "TREE_B|X"),
     ("VSS", "VDD"),
+    ("X", "X"),
+    ("VSS", "VDD"),
 )
 
 
+def column_widths(name):
+    """N and P width of a column of the five-track plan."""
+    return FINGER_WIDTHS if name in OUTPUT_FINGERS else (N_WIDTH, P_WIDTH)
+
+
 def five_devices(columns=FIVE_COLUMNS, nets=FIVE_NETS):
-    """Drawn transistors as (row, gate, drain and source, width), one a column and row."""
-    found = []
-    for index, (_, n_gate, p_gate) in enumerate(columns):
-        for row, gate, width in (("n", n_gate, N_WIDTH), ("p", p_gate, P_WIDTH)):
+    """Drawn transistors as (row, gate, drain and source, width), parallel fingers merged."""
+    found = {}
+    for index, (name, n_gate, p_gate) in enumerate(columns):
+        for row, gate, width in zip("np", (n_gate, p_gate), column_widths(name)):
             side = 0 if row == "n" else 1
             left = nets[index][side].split("|")[-1]
             right = nets[index + 1][side].split("|")[0]
-            found.append((row, gate, frozenset((left, right)), width))
-    return found
+            key = (row, gate, frozenset((left, right)))
+            found[key] = found.get(key, []) + [width]
+    return [(*key, round(sum(widths), 3)) for key, widths in found.items()]
 
 
 def check_five_devices(devices, drawn=None):
@@ -488,6 +504,10 @@ FIVE_ORDER = (
     ("X", "break"),
     ("INV9", "gate"),
     ("VSS9", "gate"),
+    ("INV9B", "gate"),
+    ("X.9", "gate"),
+    ("INV9C", "gate"),
+    ("VSS.9", "gate"),
 )
 
 # Pins on Cont columns, with how far the pin may sit from its Cont (left,
@@ -504,7 +524,7 @@ FIVE_PINS = {
 
 # Cont columns whose Metal1 at the N Cont row stands alone under a track, so
 # the plan leaves room for it to grow to M1.d along the row
-NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B", "X")
+NP_ISLANDS = ("HIGH.3", "A3", "A1", "HIGH.7", "S1_B", "X", "X.9")
 
 # Cont columns whose Metal1 at the N Cont row stands alone with the lower
 # track free above it, grown upward to M1.d instead
@@ -519,7 +539,7 @@ FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
 # Gate contacts on a common gate sit this far left of the gate line, clear of
 # the strap on its right. INV8's contact at the lower track also keeps Gat.b
 # from INV1's at the upper one, so it moves less.
-ASIDE = {"INV0": 0.135, "INV1": 0.0, "INV8": 0.04, "INV9": 0.0}
+ASIDE = {"INV0": 0.135, "INV1": 0.0, "INV8": 0.04, "INV9": 0.0, "INV9B": 0.0, "INV9C": 0.0}
 
 
 class FivePlan:
@@ -608,7 +628,7 @@ class FivePlan:
         self.island = island
 
         # Cell edge past the last Cont and the X pin
-        right = max(self.x["VSS9"] + half_cont + rules["Cnt.c"] + template.activ_inset,
+        right = max(self.x["VSS.9"] + half_cont + rules["Cnt.c"] + template.activ_inset,
                     self.pins["X"] + template.pin_width / 2 + template.metal2_inset,
                     self.pins["X"] + along + template.metal1_inset)
         self.sites = math.ceil(right / template.site_width - 1e-9)
@@ -665,16 +685,21 @@ def five_levels(template=T, rules=RULES):
 # Cont columns at each boundary, one at a shared diffusion and two at a break
 FIVE_CONTS = (
     ("VSS0",), ("S0_B", "A2"), ("HIGH", "A0"), ("LOW", "HIGH.3"), ("A3", "A1"), ("LOW.1",),
-    ("TREE", "HIGH.7"), ("TREE.7", "S1_B"), ("VSS1",), ("TREE_B", "X"), ("VSS9",),
+    ("TREE", "HIGH.7"), ("TREE.7", "S1_B"), ("VSS1",), ("TREE_B", "X"), ("VSS9",), ("X.9",), ("VSS.9",),
 )
 
 # Nets that cross the gap on a Metal2 column, at their Cont or field column.
 # Where a Cont pad is stretched to its track, the Via1 at that end sits on
 # the track, so that the Cont row beside a field holds only the Cont pad.
-FIVE_METAL2 = ("HIGH", "LOW", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B")
+FIVE_METAL2 = ("HIGH", "LOW", "S0.cross", "HIGH.3", "LOW.1", "TREE", "S1.cross", "TREE.7", "HIGH.7", "S1_B",
+               "X.9")
 N_STRETCHED = ("LOW", "LOW.1", "TREE", "TREE.7")
 P_STRETCHED = ("HIGH", "HIGH.3", "HIGH.7", "S1_B")
 HIGH_VIAS = ("HIGH", "HIGH.3", "HIGH.7")
+
+# The second X diffusion reaches the X pin along the upper track, which is
+# free past the S1 pin, through a Via1 on each Metal2 column
+X_VIAS = ("X", "X.9")
 
 
 def number(value):
@@ -713,7 +738,8 @@ def five_pair_parameters(plan, rules=RULES):
         "p_gates": " ".join(p for _, _, p in FIVE_COLUMNS),
         "n_nets": " ".join(n for n, _ in FIVE_NETS),
         "p_nets": " ".join(p for _, p in FIVE_NETS),
-        "n_widths": f"{N_WIDTH:g}", "p_widths": f"{P_WIDTH:g}",
+        "n_widths": " ".join(f"{column_widths(name)[0]:g}" for name, _, _ in FIVE_COLUMNS),
+        "p_widths": " ".join(f"{column_widths(name)[1]:g}" for name, _, _ in FIVE_COLUMNS),
         "spaces": " ".join(f"{max(0.0, space):.3f}" for space in spaces),
         "shifts": " ".join(shifts),
         "contacts": " ".join("-" if n == p else "-/-" for _, n, p in FIVE_COLUMNS),
@@ -804,7 +830,8 @@ def build_five(layout, rules=RULES):
 
     # Buffer inputs
     contact(gate["INV8"] - ASIDE["INV8"], low)
-    contact(gate["INV9"] - ASIDE["INV9"], low)
+    for name in OUTPUT_FINGERS:
+        contact(gate[name] - ASIDE[name], low)
 
     # Straps across the gap
     for name in ("S0_B", "TREE_B"):
@@ -823,7 +850,8 @@ def build_five(layout, rules=RULES):
     track(high, x["HIGH"] - cont / 2, x["HIGH.7"] + cont / 2)
     track(low, x["TREE"] - cont / 2, gate["INV8"] - ASIDE["INV8"] + metal)
     track(high, gate["INV1"] - ASIDE["INV1"] - metal, pins["S1"] + along)
-    track(low, x["TREE_B"] - cont / 2, gate["INV9"] - ASIDE["INV9"] + metal)
+    track(low, x["TREE_B"] - cont / 2, gate[OUTPUT_FINGERS[-1]] - ASIDE[OUTPUT_FINGERS[-1]] + metal)
+    track(high, pins["X"] - along, x["X.9"] + along)
 
     # Lone Metal1 at the N Cont row, grown to M1.d between its neighbours
     n_pad_top = np + cont / 2 + rules["M1.c1"]
@@ -852,6 +880,8 @@ def build_five(layout, rules=RULES):
         via(column, highest)
         draw.box(layers.METAL2, round(column - T.pin_width / 2, 3), round(lowest - end, 3),
                  round(column + T.pin_width / 2, 3), round(highest + end, 3))
+    for name in X_VIAS:
+        via(pins.get(name, x[name]), levels["high_via"])
 
     # Pins, the inputs and X from Cont row to Cont row, the selects on the upper track
     for net in ("A0", "A1", "A2", "A3", "X"):
