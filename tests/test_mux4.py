@@ -61,7 +61,7 @@ def test_columns_fill_the_cell_and_name_every_pin():
 
     # Five tracks, the library's: every pin on a site column inside the cell
     plan = mux4.FivePlan(FIVE)
-    assert plan.sites == mux4.SITES == 24
+    assert plan.sites == mux4.SITES == 26
     assert set(plan.pins) == set(mux4.PINS)
     for net, x in plan.pins.items():
         column = (x - FIVE.site_width / 2) / FIVE.site_width
@@ -69,7 +69,7 @@ def test_columns_fill_the_cell_and_name_every_pin():
 
 
 @pytest.mark.parametrize("template, sites, area", [
-    (fix_template(tracks=5), 24, 27.648),      # 24 x 0.48 x 2.40, the library's
+    (fix_template(tracks=5), 26, 29.952),      # 26 x 0.48 x 2.40, the library's
     (fix_template(tracks=6), 28, 37.9008),     # 28 x 0.48 x 2.82
 ])
 def test_the_cell_fits_the_kit_area_on_the_bounding_box(template, sites, area):
@@ -81,7 +81,7 @@ def test_the_cell_fits_the_kit_area_on_the_bounding_box(template, sites, area):
 
 def test_the_library_draws_the_five_track_cell():
     assert TEMPLATE.tracks == mux4.FIVE_TRACKS
-    assert mux4.SITES == mux4.FivePlan(TEMPLATE).sites == 24
+    assert mux4.SITES == mux4.FivePlan(TEMPLATE).sites == 26
 
 
 # ------------------------------------------------------------------------------
@@ -230,8 +230,8 @@ def schematic_devices():
 def test_mux4_builds_at_five_tracks(five):
     assert (five["tracks"], five["cell_height"]) == (5, pytest.approx(2.10))
     assert five["width"] == pytest.approx(five["sites"] * FIVE.site_width)
-    # 24 sites, against 28 at six tracks: 24.192 um2 against 33.8688 um2
-    assert (five["sites"], five["width"]) == (24, pytest.approx(11.52))
+    # 26 sites, 26.208 um2
+    assert (five["sites"], five["width"]) == (26, pytest.approx(12.48))
     assert five["width"] * FIVE.height < mux4.SIX_SITES * TEMPLATE.site_width * TEMPLATE.height
 
 
@@ -242,8 +242,8 @@ def test_five_track_mux4_draws_the_devices_of_its_schematic(five):
                     for device in devices)
     assert drawn == wanted
     # Every gate in the layout, at its schematic width and length
-    assert five["n_gates"] == [[0.30, 0.13]] * 10
-    assert five["p_gates"] == [[0.34, 0.13]] * 10
+    assert five["n_gates"] == [[0.30, 0.13]] * 12
+    assert five["p_gates"] == [[0.34, 0.13]] * 9 + [[0.49, 0.13]] * 3
 
 
 def test_mux4_refuses_a_height_it_is_not_drawn_at(tmp_path):
