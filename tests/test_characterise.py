@@ -13,7 +13,7 @@ import pytest
 import tarn.liberty
 from tarn.cells import MODULES
 from tarn.characterise import kit, liberty, logic, spice
-from tarn.characterise.__main__ import main
+from tarn.characterise.__main__ import cores, main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -246,3 +246,36 @@ def test_a_cell_without_pins_needs_its_lef(tmp_path, capsys):
 def test_the_command_fails_on_an_unknown_cell(tmp_path, capsys):
     assert main(["tl_nokit_1", "--out", str(tmp_path)]) == 1
     assert "no cell named tl_nokit_1" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+def test_workers_are_the_cores_the_process_may_run_on(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert cores() == 2
+
+
+def test_workers_fall_back_to_the_core_count(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 5)
+    assert cores() == 5
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert cores() == 1
+
+
+def test_workers_follow_an_affinity_mask():
+    script = ("import os; os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); "
+              "from tarn.characterise.__main__ import cores; print(cores())")
+    found = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert found.stdout.strip() == "1"
+
+
+def test_the_command_runs_on_the_allowed_cores(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {1, 2, 5}, raising=False)
+    status = main(["tl_fill_1", "--corner", "tt", "--lef", str(ROOT / "lef"),
+                   "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 0
+    assert capsys.readouterr().out.rstrip().endswith("on 3 workers")

@@ -96,6 +96,13 @@ def run(plans, workers):
     return failures
 
 
+def cores():
+    """Cores this process may run on, which os.cpu_count() overstates under an affinity mask."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the cells into Liberty files.")
     parser.add_argument("cells", nargs="+")
@@ -104,7 +111,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     args = parser.parse_args(argv)
 
     started = time.time()
