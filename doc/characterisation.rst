@@ -17,7 +17,9 @@ tapless cell, because Magic's resistance path does not join the wells, so the
 library is characterised and signed off on C-only netlists. The models are the
 kit's ``cornerMOSlv.lib`` sections of each corner, with the kit's OSDI PSP
 models. Each ngspice process runs one thread in its own folder under
-``build/char``, and as many processes run at once as the machine has cores.
+``build/char``, and as many processes run at once as there are cores that the
+characteriser may run on (its affinity mask), unless ``--jobs`` sets another
+count.
 
 The corners are those of the specification, and every convention is read from
 the kit's Liberty file of the same corner, so that each figure compares point
@@ -230,6 +232,25 @@ its data pins see the tree's selected path and the buffer's input. Its
 ``max_capacitance`` is 0.197 pF at tt and 0.124 pF at ss, where the kit's is
 0.3 pF. With slow GATE and D edges the latch's setup for a falling D grows to
 1.48 ns at tt (``release1:cfglat:slow-gate``).
+
+The MUX4's output stage must drive like the kit's, with the A0 to X delays
+and both X transitions within 1.2 times those of ``sg13g2_mux4_1`` at slew
+0.174 ns and load 0.039 pF (entry [2][2]) at tt, which
+``tests/test_drive.py`` holds. ``python -m tarn.drive`` reads both Liberty
+files at that entry and at [0][4] (slew 0.0186 ns, load 0.108 pF) of each
+corner, taking the worst timing group of each arc. Its run on the committed
+Liberty (commit 821674b, before the resize) is given in the next table, as
+ours against the kit's in ns with the ratio in parentheses. All four tables
+fail the limit.
+
+====== ====== ===================== ===================== ===================== =====================
+Corner Entry  cell_rise             cell_fall             rise_transition       fall_transition
+====== ====== ===================== ===================== ===================== =====================
+tt     [2][2] 0.578 / 0.324 (1.785) 0.436 / 0.336 (1.297) 0.510 / 0.173 (2.946) 0.306 / 0.143 (2.145)
+tt     [0][4] 1.146 / 0.454 (2.521) 0.764 / 0.436 (1.753) 1.384 / 0.448 (3.091) 0.826 / 0.341 (2.426)
+ss     [2][2] 0.907 / 0.486 (1.865) 0.697 / 0.508 (1.371) 0.809 / 0.267 (3.028) 0.520 / 0.231 (2.249)
+ss     [0][4] 1.854 / 0.718 (2.584) 1.298 / 0.699 (1.856) 2.194 / 0.692 (3.172) 1.403 / 0.561 (2.499)
+====== ====== ===================== ===================== ===================== =====================
 
 signoff simulates every delay and slew table, setup, hold and pulse width,
 capacitance, leakage and energy at grid points of its own. It does not

@@ -11,8 +11,10 @@ Design review
 
 Before the library's first cell was drawn, a design review of its plan raised
 eight findings (R1 to R8), and a second reading of the plan added two cases
-about the switch-box tile. Each one changed the design. This document ties
-every finding to its fix and to the test or run that must show the fix holds.
+about the switch-box tile. A second round of the review, after the latch, the
+MUX4 and the routed tile were built, raised five more (R9 to R13). Each one
+changed the design. This document ties every finding to its fix and to the
+test or run that must show the fix holds.
 
 A finding is in one of three states. It is covered when its test or run is
 part of the present build and runs in CI. It is partly covered when some of its
@@ -187,6 +189,89 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        caught by that row at both corners. The deck uses Gear integration,
        because the floating store node of the faulty latch stopped the
        trapezoidal run at tt with a time step too small.
+   * - R9
+     - A long line leaves the tile, but one driver a line was checked over
+       one tile's bitstream. With two tiles joined on LONG[0], a route driven
+       from the first tile leaves the second without a driver, so the second
+       bitstream is refused, or its designated driver holds the line at 0
+       and fights the first tile's driver whenever the data is 1.
+     - high
+     - Each tile states for every LONG bit whether it holds the line's
+       designated driver. A tile's bitstream enables at most one driver of a
+       line, a check over the joined tiles requires exactly one in all, and
+       only the designated tile drives the line low while CFG_DONE is low.
+     - Two tiles joined on LONG, with one driver in all accepted and none or
+       two refused.
+     - Open. The tile has no long line yet. Issue 16 builds ``tl_mux2_1``,
+       ``tl_ebufn_1``, the long lines, the CFG_DONE gating and the power-up
+       bench, and with them the check over joined tiles.
+   * - R10
+     - The fault "designated driver gated off while CFG_DONE is low" must
+       fail the power-up bench, but the bench was a deck with its own copy of
+       the gating, and the fault's build (``make gds``) never runs the tile
+       generator. A slip in the generator passes both bench rows and the
+       fault is not caught.
+     - high
+     - The tile generator writes the bench's line circuit from the tile's
+       netlist, and the fault's build writes that deck again. The Verilog
+       testbench holds CFG_DONE low with every latch at X and requires every
+       LONG bit at 0.
+     - The fault entry, caught by the power-up bench. The testbench phase
+       with CFG_DONE low.
+     - Open. Neither the bench nor the gating exists yet. Issue 16 builds
+       them with the fault entry and the testbench phase.
+   * - R11
+     - With ``tl_buf_1`` in the library, ORFS's port buffering puts a buffer
+       after every input and before every output. The worst hop then passes
+       three cells, the path sum that ``make tile-sta`` checks it against
+       refuses it and ``make check`` fails, and the kit's tile, whose ports stay unbuffered, would
+       be compared against a hop with two more buffers.
+     - medium
+     - The tile's ports stay unbuffered. ``tl_buf_1`` enters through timing
+       repair and the clock tree, and the generator gives it a role (fan-out
+       of CLK, LOAD and CFG_DONE), because the routed check needs every row
+       cell placed.
+     - ``make tile-sta`` in CI. The routed check with every row cell placed.
+     - Open. ``make tile-sta`` runs in ``make check`` on the present tile,
+       whose flow has no timing repair, port buffers or clock tree
+       (``release1:tile:no-repair``). Issue 15 builds ``tl_buf_1``, the tie
+       cells, timing repair and the clock tree.
+   * - R12
+     - The antenna diode would be placed only by antenna repair, on a net
+       that breaks the ratio. The smallest gate load (0.156 um2 on a latch's
+       GATE) allows 31 um2 of metal at the kit's ratio of 200, and the
+       longest route in the 44.8 um tile is about 18 um2, so no diode is
+       placed and the routed check fails for a row cell that the tile does
+       not use.
+     - medium
+     - The generator places the diode on every input port of the tile,
+       whose outside route it cannot know. The flow's antenna repair is shown
+       on a test case with a long route.
+     - The routed check with the diode placed. The repair test case.
+     - Open. The tile flow skips antenna repair and the LEF views carry no
+       antenna areas (``release1:tile:antenna-repair``,
+       ``release1:lef:antenna``). Issue 17 builds the antenna diode and the
+       flow's antenna repair.
+   * - R13
+     - The CI budget counted every stage at two cores, while the tile flow,
+       pytest and most of signoff run on one. Counted at one core, the
+       planned stages come to about 57 minutes on two cores, and the fast
+       corner and a run-to-run spread of 10 % take it past 60.
+     - high
+     - The budget is kept in wall minutes on two cores, with serial stages
+       at one core. The tile flow runs beside the characterisation, and the
+       fast corner lands only with a measured line that keeps a two-core run
+       under 60 minutes.
+     - A two-core CI run with its minutes written down. The budget test of
+       the characteriser.
+     - Open. The characteriser prints its core-seconds, and
+       ``tarn/characterise/budget.py`` fails ``make liberty`` when the
+       first-release estimate passes 2,400 (``tests/test_budget.py``).
+       ``make tile`` prints the flow's core-seconds and ``tarn/flowtime.py``
+       fails it past 400. ``.ci/run`` prints the wall seconds of its stages,
+       and ``make check`` runs its stages one after another. No two-core
+       run of ``.ci/run`` has its minutes written down yet, and none of
+       issues 14 to 18 names one.
 
 3. Switch-box cases
 ===================
@@ -270,6 +355,9 @@ written with the run that made it.
      - not measured yet
    * - Long line started at VDD, time to fall below 10 % of VDD (S2)
      - at most 100 ns at tt and ss
+     - not measured yet
+   * - ``.ci/run`` on two cores (R13)
+     - at most 60 minutes of wall time
      - not measured yet
    * - Tile through ORFS (R6)
      - at most 400 core-seconds

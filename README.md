@@ -111,11 +111,16 @@ and ss corners to `build/lib/`.
 The Liberty files come from the project's own characteriser
 (`tarn/characterise`, also `make liberty`), which runs ngspice with the kit's
 models on the extracted netlists, one thread a run and as many runs at once as
-the machine has cores. It prints the core-seconds it spent for each cell and
-corner and checks the estimate for the whole first-release library against
-its budget of 2,400 core-seconds. The method is described in
+there are cores it may run on. It prints the core-seconds it spent for each
+cell and corner and checks the estimate for the whole first-release library
+against its budget of 2,400 core-seconds. The method is described in
 `doc/characterisation.rst`. The Verilog models take their `specify` delays
 and limits from the committed tt Liberty file.
+
+`python -m tarn.drive` prints the A0 to X delays and X transitions of
+`tl_mux4_1` from the committed Liberty files against those of
+`sg13g2_mux4_1` from the kit's, with their ratios, at two entries of each
+corner.
 
 The switch-box tile is placed and routed by OpenROAD-flow-scripts with the
 next command. It assembles the project's ORFS platform in `build/platform/`
@@ -218,4 +223,4 @@ The folders are laid out as shown in the table.
 | `block/` | switch-box tile generator, bitstream writer and testbench |
 | `signoff/` | `tarn.toml`, the locked `tarn.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |
-| `doc/` | template study, review table and tile requirements |
+| `doc/` | template study, characterisation, review table, tile requirements and datasheet |
