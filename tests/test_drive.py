@@ -42,8 +42,8 @@ def tables(values, index=""):
     """Four tables, each holding its value at [2][2] and a step of 1 ps from one entry to the next."""
     text = ""
     for kind, value in zip(drive.TABLES, values):
-        rows = ", ".join('"' + ", ".join(f"{value + 0.001 * (5 * row + column - 12):.6f}" for column in range(5)) + '"'
-                         for row in range(3))
+        entries = [[f"{value + 0.001 * (5 * row + column - 12):.6f}" for column in range(5)] for row in range(3)]
+        rows = ", ".join(f'"{", ".join(row)}"' for row in entries)
         text += f"        {kind} (delay_3x5) {{\n{index}          values ({rows});\n        }}\n"
     return text
 
