@@ -206,8 +206,9 @@ simulation.
 ==========
 
 The next table compares one grid point of each central cell with its nearest
-``sg13g2_stdcell`` cell, from the committed Liberty files (``make views`` on
-commit 821674b) and the kit's own. The delays are at slew 0.3294 ns and load
+``sg13g2_stdcell`` cell, from the committed Liberty files and the kit's own.
+The rows of ``tl_mux4_1`` come from ``make views`` on commit 3903640, the
+others from commit 821674b, whose figures the later run left unchanged. The delays are at slew 0.3294 ns and load
 0.0648 pF, as rise and fall. Capacitance is that of the arc's input pin, and
 leakage is ``cell_leakage_power``. The kit's figures are in parentheses.
 
@@ -215,42 +216,46 @@ leakage is ``cell_leakage_power``. The kit's figures are in parentheses.
 Cell            Arc            Corner Delay (ns)    Kit delay (ns) Pin (fF)     Leakage (pW)
 =============== ============== ====== ============= ============== ============ ============
 tl_inv_1        A to Y         tt     0.424 / 0.363 0.363 / 0.337  2.44 (2.87)  34.7 (63.0)
-tl_mux4_1       A0 to X        tt     0.870 / 0.644 0.443 / 0.440  9.23 (2.78)  124 (465)
+tl_mux4_1       A0 to X        tt     0.467 / 0.460 0.443 / 0.440  9.22 (2.78)  176 (465)
 tl_cfglat_1     D to Q         tt     0.506 / 0.456 0.444 / 0.388  4.30 (2.28)  86.6 (369)
 tl_cfglat_1     GATE to Q      tt     0.516 / 0.422 0.420 / 0.396  2.42 (2.28)  86.6 (369)
 tl_inv_1        A to Y         ss     0.596 / 0.524 0.489 / 0.460  2.36 (2.70)  174 (307)
-tl_mux4_1       A0 to X        ss     1.346 / 1.010 0.662 / 0.664  9.26 (2.56)  739 (2354)
+tl_mux4_1       A0 to X        ss     0.685 / 0.682 0.662 / 0.664  9.26 (2.56)  1015 (2354)
 tl_cfglat_1     D to Q         ss     0.758 / 0.687 0.673 / 0.601  4.30 (2.13)  439 (1701)
 tl_cfglat_1     GATE to Q      ss     0.803 / 0.675 0.634 / 0.614  2.36 (2.13)  439 (1701)
 =============== ============== ====== ============= ============== ============ ============
 
-The cells are smaller than the kit's (4.032, 24.192 and 10.08 um2 against
-5.4432, 38.1024 and 30.8448) and leak less, and they are slower.
-``tl_mux4_1`` is about twice as slow, because its output buffer is N 0.30 um
-and P 0.34 um against the kit's 0.74 and 1.12 (``release1:mux4:drive``), and
-its data pins see the tree's selected path and the buffer's input. Its
-``max_capacitance`` is 0.197 pF at tt and 0.124 pF at ss, where the kit's is
-0.3 pF. With slow GATE and D edges the latch's setup for a falling D grows to
-1.48 ns at tt (``release1:cfglat:slow-gate``).
+The cells are smaller than the kit's (4.032, 26.208 and 10.08 um2 against
+5.4432, 38.1024 and 30.8448) and leak less. ``tl_mux4_1`` is within 6 % of
+``sg13g2_mux4_1`` at this point, because its output inverter is drawn at the
+kit's drive (N 0.90 um and P 1.47 um against the kit's 0.74 and 1.12, as
+three fingers in each row), while its data pins see the tree's selected path
+and the buffer's input. Its ``max_capacitance`` is 0.3 pF at both corners, as
+the kit's. The inverter and the latch are slower than their kit cells. With
+slow GATE and D edges the latch's setup for a falling D grows to 1.48 ns at
+tt (``release1:cfglat:slow-gate``).
 
 The MUX4's output stage must drive like the kit's, with the A0 to X delays
 and both X transitions within 1.2 times those of ``sg13g2_mux4_1`` at slew
 0.174 ns and load 0.039 pF (entry [2][2]) at tt, which
 ``tests/test_drive.py`` holds. ``python -m tarn.drive`` reads both Liberty
 files at that entry and at [0][4] (slew 0.0186 ns, load 0.108 pF) of each
-corner, taking the worst timing group of each arc. Its run on the committed
-Liberty (commit 821674b, before the resize) is given in the next table, as
-ours against the kit's in ns with the ratio in parentheses. All four tables
-fail the limit.
+corner, taking the worst timing group of each arc. Its run on the Liberty of
+commit 3903640 is given in the next table, as ours against the kit's in ns
+with the ratio in parentheses. Every table meets the limit at tt, and the
+largest ratio at either corner is 1.092 (ss, ``cell_rise`` at [2][2]).
 
 ====== ====== ===================== ===================== ===================== =====================
 Corner Entry  cell_rise             cell_fall             rise_transition       fall_transition
 ====== ====== ===================== ===================== ===================== =====================
-tt     [2][2] 0.578 / 0.324 (1.785) 0.436 / 0.336 (1.297) 0.510 / 0.173 (2.946) 0.306 / 0.143 (2.145)
-tt     [0][4] 1.146 / 0.454 (2.521) 0.764 / 0.436 (1.753) 1.384 / 0.448 (3.091) 0.826 / 0.341 (2.426)
-ss     [2][2] 0.907 / 0.486 (1.865) 0.697 / 0.508 (1.371) 0.809 / 0.267 (3.028) 0.520 / 0.231 (2.249)
-ss     [0][4] 1.854 / 0.718 (2.584) 1.298 / 0.699 (1.856) 2.194 / 0.692 (3.172) 1.403 / 0.561 (2.499)
+tt     [2][2] 0.345 / 0.324 (1.065) 0.342 / 0.336 (1.018) 0.132 / 0.173 (0.763) 0.121 / 0.143 (0.849)
+tt     [0][4] 0.436 / 0.454 (0.960) 0.414 / 0.436 (0.951) 0.337 / 0.448 (0.752) 0.292 / 0.341 (0.856)
+ss     [2][2] 0.531 / 0.486 (1.092) 0.531 / 0.508 (1.044) 0.207 / 0.267 (0.776) 0.204 / 0.231 (0.882)
+ss     [0][4] 0.713 / 0.718 (0.994) 0.698 / 0.699 (0.998) 0.526 / 0.692 (0.761) 0.494 / 0.561 (0.881)
 ====== ====== ===================== ===================== ===================== =====================
+
+Before the resize (commit 821674b) the output stage was N 0.30 um and P
+0.34 um, and the ratios at tt and [2][2] were 1.785, 1.297, 2.946 and 2.145.
 
 signoff simulates every delay and slew table, setup, hold and pulse width,
 capacitance, leakage and energy at grid points of its own. It does not

@@ -361,6 +361,7 @@ written with the run that made it.
      - not measured yet
    * - Tile through ORFS (R6)
      - at most 400 core-seconds
-     - 83.5 core-seconds in ``make tile`` on the generator's tile, as
+     - 18.9 core-seconds in ``make tile`` on the generator's tile at commit
+       3903640, as
        ``doc/switchbox.rst`` gives with its run. ``tarn/flowtime.py``
        fails ``make tile`` past 400.

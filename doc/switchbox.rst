@@ -516,20 +516,20 @@ table.
      - Worst path
      - Hand sum (ns)
    * - tt, 1.20 V, 25 C
-     - 0.360
-     - 0.284
-     - E_IN[1] to W_OUT[0] through A3 of ``mux_W0``, rising
-     - 0.360
+     - 0.272
+     - 0.262
+     - S_IN[1] to N_OUT[0] through A3 of ``mux_N0``, rising
+     - 0.273
    * - ss, 1.08 V, 125 C
-     - 0.583
-     - 0.461
-     - E_IN[1] to W_OUT[0] through A3 of ``mux_W0``, rising
-     - 0.583
+     - 0.440
+     - 0.417
+     - S_IN[1] to N_OUT[0] through A3 of ``mux_N0``, rising
+     - 0.441
 
-The worst falling hop at both corners is E_IN[0] to W_OUT[0] through A0 of
-the same MUX4. The rising hop is the slower one, as the PMOS of the MUX4's
-output buffer (0.34 um) is hardly wider than its NMOS (0.30 um), see
-``release1:mux4:drive``.
+The worst falling hop at both corners is S_IN[1] to W_OUT[1] through A2 of
+``mux_W1``. The MUX4's output inverter is drawn at the drive of
+``sg13g2_mux4_1`` (N 0.90 um and P 1.47 um as three fingers), so the hop is
+mostly the delay of the transmission-gate tree and the first buffer stage.
 
 8.2 Area
 --------
@@ -547,23 +547,28 @@ The areas of the tile are given in the next table.
      - Size
      - Area (um\ :sup:`2`)
    * - Die
-     - 44.80 x 44.80 um
-     - 2007.5
-   * - Core (19 rows of 83 sites)
-     - 39.84 x 39.90 um
-     - 1589.6
+     - 45.67 x 45.67 um
+     - 2086.2
+   * - Core (19 rows of 85 sites)
+     - 40.80 x 39.90 um
+     - 1627.9
    * - Cells (16 MUX4, 32 latches, 8 inverters)
      -
-     - 741.9
-   * - Taps (57 ``tl_tap_1``)
+     - 774.1
+   * - Taps (95 ``tl_tap_1``, five a row)
      -
-     - 114.9
-   * - Fill (727 ``tl_fill_1``)
+     - 191.5
+   * - Fill (657 ``tl_fill_1``)
      -
-     - 732.8
+     - 662.3
    * - Utilisation, cells and taps
      -
-     - 53.9 %
+     - 59.3 %
+
+The rows are 40.80 um long, which leaves room for a second tap column at
+37.44 um besides the left one and the right end cap, so every row holds five
+taps. At 39.84 um, before the MUX4 gained its output fingers, a row held
+three.
 
 The cell area equals the sum of the cells' Liberty areas.
 ``tests/test_tile_sta.py`` checks this on a copy of the run's records, and
@@ -595,41 +600,44 @@ The two tiles are compared in the next table.
      - sg13g2_stdcell
      - Ratio
    * - Die (um\ :sup:`2`)
-     - 2007.5
+     - 2086.2
      - 9096.4
-     - 0.22
+     - 0.23
    * - Core (um\ :sup:`2`)
-     - 1589.6
+     - 1627.9
      - 3402.0
-     - 0.47
+     - 0.48
    * - Cells (um\ :sup:`2`)
-     - 741.9
+     - 774.1
      - 1640.2
-     - 0.45
+     - 0.47
    * - Cells and taps (um\ :sup:`2`)
-     - 856.8
+     - 965.6
      - 1640.2
-     - 0.52
+     - 0.59
    * - Utilisation
-     - 53.9 %
+     - 59.3 %
      - 48.2 %
      -
    * - Worst hop at tt (ns)
-     - 0.360 (rise)
+     - 0.272 (rise)
      - 0.282 (fall)
-     - 1.28
+     - 0.96
    * - Worst hop at ss (ns)
-     - 0.583 (rise)
+     - 0.440 (rise)
      - 0.431 (fall)
-     - 1.35
+     - 1.02
    * - Flow (core-seconds)
-     - 83.5
+     - 18.9
      - 170, 185
      -
 
 The kit's worst hops are S_IN[2] to W_OUT[2] through A2 of ``mux_W2`` at tt
 and E_IN[3] to W_OUT[2] through A3 of the same MUX4 at ss, both falling. Its
-rising hops are 0.257 ns at tt and 0.393 ns at ss. ``make tile-kit`` took
+rising hops are 0.257 ns at tt and 0.393 ns at ss. The library's tile meets
+the kit tile's worst hop at tt (0.272 against 0.282 ns) and is 2 % slower at
+ss (0.440 against 0.431 ns). The library's rising hop stays the slower edge,
+against the kit's falling one. ``make tile-kit`` took
 170 and 185 core-seconds in two runs, so it is not part of ``make check``.
 Detailed routing to the kit's Metal1 pins alone takes 63 s of it, against
 11 s in the library's tile.
@@ -638,7 +646,9 @@ Detailed routing to the kit's Metal1 pins alone takes 63 s of it, against
 --------
 
 The figures of this section were made by the commands in the next table, on
-the netlists of ``block/switchbox.toml`` and the committed Liberty files.
+the netlists of ``block/switchbox.toml`` and the committed Liberty files. The
+library's tile was run at commit 3903640, the first with the resized MUX4,
+and the kit's tile at commit fa4cc72, since nothing of it has changed.
 
 .. list-table::
    :header-rows: 1
@@ -647,7 +657,7 @@ the netlists of ``block/switchbox.toml`` and the committed Liberty files.
    * - Command
      - Figures
    * - ``make gds lef verilog extract`` then ``make tile``
-     - routed tile in ``build/block``, 83.5 core-seconds
+     - routed tile in ``build/block``, 18.9 core-seconds
    * - ``make tile-sta``
      - hop delays and areas of sections 8.1 and 8.2, in
        ``build/block/sta/tarn_hops.txt`` and ``tarn_area.txt``

@@ -22,7 +22,7 @@ cell for comparison.
 | Cell | Function | Devices (W/L, um) | Sites | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
 | `tl_inv_1` | Y = !A | N 0.50/0.13 and P 0.74/0.13, each as two parallel fingers | 4 | 4.0320 | `sg13g2_inv_1` | 5.4432 |
-| `tl_mux4_1` | X = A[S1 S0] | every device N 0.30/0.13 or P 0.34/0.13 | 24 | 24.1920 | `sg13g2_mux4_1` | 38.1024 |
+| `tl_mux4_1` | X = A[S1 S0] | N 0.30/0.13 and P 0.34/0.13, output inverter N 0.90/0.13 and P 1.47/0.13, each as three parallel fingers | 26 | 26.2080 | `sg13g2_mux4_1` | 38.1024 |
 | `tl_tap_1` | NWell and substrate ties | none | 2 | 2.0160 | none | |
 | `tl_cfglat_1` | latch, Q follows D while GATE is high | N and P 0.30/0.13, Q buffer N 0.50/0.13 and P 0.70/0.13, each as two parallel fingers | 10 | 10.0800 | `sg13g2_dlhq_1` | 30.8448 |
 | `tl_fill_1` | filler | none | 1 | 1.0080 | `sg13g2_fill_1` | 1.8144 |
@@ -31,7 +31,7 @@ Areas are those of the cell boundary, as in the kit's LEF. The specification
 rows such as `inv_1_area` are judged by `signoff` on the bounding box of every
 drawn shape, which includes the halves of the rails beyond the boundary
 (width by 2.40 um): 4.608 um2 for `tl_inv_1`, 11.52 um2 for `tl_cfglat_1`,
-27.648 um2 for `tl_mux4_1` and 1.152 um2 for `tl_fill_1`.
+29.952 um2 for `tl_mux4_1` and 1.152 um2 for `tl_fill_1`.
 
 `tl_cfglat_1` is a static latch: a transmission gate writes the storage node
 while GATE is high, and a clocked inverter closes the loop while GATE is low.
@@ -42,7 +42,11 @@ from its rail in percent of VDD, is held to 10 % by the specification row
 `cfglat_retention` at tt and ss.
 
 `tl_mux4_1` is a two-level transmission-gate tree with its own select
-inverters and a non-inverting output buffer, 20 devices. The transmission
+inverters and a non-inverting output buffer, 20 devices. Its output inverter
+drives like that of `sg13g2_mux4_1`, and the cell takes 0.69 of the kit
+cell's area (26.208 against 38.1024 um2). At tt and slew 0.174 ns, load
+0.039 pF, its A0 to X delays are 1.065 and 1.018 times the kit cell's and its
+transitions 0.763 and 0.849 times (`doc/characterisation.rst` section 3). The transmission
 gates of one select polarity share two poly bars in the N to P gap, and the
 selects cross between the bars in two fields left by diffusion breaks, so the
 gap's two Metal1 tracks stay free for the nets between the columns. Every
