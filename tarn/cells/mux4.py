@@ -9,6 +9,7 @@ import klayout.db as db
 
 from tarn import layers
 from tarn.drawing import Drawing
+from tarn import floorplan
 from tarn.euler import read_network
 from tarn.library import Assembly, check_height
 from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
@@ -392,48 +393,52 @@ def build(layout):
 # bar in poly and its complement crosses under it through Metal1 at the
 # contact rows and a Metal2 column, which leaves both tracks free. Every
 # diffusion net that the N and P rows share crosses the gap on Metal2.
-FIVE_COLUMNS = (
-    ("INV0", "S0", "S0"),
-    ("TG2", "S0_B", "S0"),
-    ("TG0", "S0_B", "S0"),
-    ("TG3", "S0", "S0_B"),
-    ("TG1", "S0", "S0_B"),
-    ("TG6", "S1_B", "S1"),
-    ("TG7", "S1", "S1_B"),
-    ("INV1", "S1", "S1"),
-    ("INV8", "TREE", "TREE"),
-    ("INV9", "TREE_B", "TREE_B"),
-    ("INV9B", "TREE_B", "TREE_B"),
-    ("INV9C", "TREE_B", "TREE_B"),
-)
+# The column order comes from tarn/floorplan.py, which searches the
+# schematic's transmission gates and inverters for the order of fewest breaks
+# that keeps to the gap's two Metal1 tracks. Each column is named here as the
+# floor plan below knows it. The output inverter is wider than the bands, so
+# the search draws it as three equal fingers in each row, which lvs merges.
+# Its N fingers come to 0.30 um, which lets their gate contacts on the lower
+# track keep Gat.d from the N Activ.
+LABELS = {
+    "XMN0": ("INV0",), "XMN1": ("INV1",), "XMN2": ("TG0",), "XMN3": ("TG1",),
+    "XMN4": ("TG2",), "XMN5": ("TG3",), "XMN6": ("TG6",), "XMN7": ("TG7",),
+    "XMN8": ("INV8",), "XMN9": ("INV9", "INV9B", "INV9C"),
+}
+OUTPUT_FINGERS = LABELS["XMN9"]
 
-# The output inverter is wider than the bands, so it is drawn as three equal
-# fingers in each row, which lvs merges. The N fingers stay at 0.30 um, so that
-# their gate contacts on the lower track keep Gat.d from the N Activ.
-OUTPUT_FINGERS = ("INV9", "INV9B", "INV9C")
-FINGER_WIDTHS = (0.30, 0.49)
 
-# Diffusion nets at each boundary, n row then p row, a|b at a break
-FIVE_NETS = (
-    ("VSS", "VDD"),
-    ("S0_B|A2", "S0_B|A2"),
-    ("HIGH|A0", "HIGH|A0"),
-    ("LOW|HIGH", "LOW|HIGH"),
-    ("A3|A1", "A3|A1"),
-    ("LOW", "LOW"),
-    ("TREE|HIGH", "TREE|HIGH"),
-    ("TREE|S1_B", "TREE|S1_B"),
-    ("VSS", "VDD"),
-    ("TREE_B|X", "TREE_B|X"),
-    ("VSS", "VDD"),
-    ("X", "X"),
-    ("VSS", "VDD"),
-)
+def five_floorplan(path=SCHEMATIC):
+    """Columns as (name, N gate, P gate), their (N, P) widths, and the diffusion nets
+    at each boundary, N row then P row, a|b at a break."""
+    plan = floorplan.place(path, NAME)
+    columns, widths, nets = [], {}, []
+    slots = plan.placement.columns
+    for index, (column, unit) in enumerate(zip(slots, plan.units)):
+        if column.n.device.name not in LABELS or unit.finger > len(LABELS[column.n.device.name]):
+            raise PCellError(f"{NAME}: tarn/floorplan.py places {column.n.device.name} finger {unit.finger}, "
+                             f"which the five-track plan does not name")
+        name = LABELS[column.n.device.name][unit.finger - 1]
+        columns.append((name, column.n.gate, column.p.gate))
+        widths[name] = (column.n.device.width, column.p.device.width)
+        before = slots[index - 1] if index else None
+        nets.append(tuple(boundary(before and before.slot(row), column.slot(row)) for row in "np"))
+    nets.append((slots[-1].n.right, slots[-1].p.right))
+    return tuple(columns), widths, tuple(nets)
+
+
+def boundary(left, right):
+    if left is None:
+        return right.left
+    return left.right if left.right == right.left else f"{left.right}|{right.left}"
+
+
+FIVE_COLUMNS, FIVE_WIDTHS, FIVE_NETS = five_floorplan()
 
 
 def column_widths(name):
     """N and P width of a column of the five-track plan."""
-    return FINGER_WIDTHS if name in OUTPUT_FINGERS else (N_WIDTH, P_WIDTH)
+    return FIVE_WIDTHS[name]
 
 
 def five_devices(columns=FIVE_COLUMNS, nets=FIVE_NETS):
@@ -535,6 +540,16 @@ NP_TALL = ("A2", "HIGH", "A0")
 VIA_LEFT = ("HIGH",)
 
 FIVE_GATES = tuple(name for name, _, _ in FIVE_COLUMNS)
+
+
+def check_five_order(columns=FIVE_COLUMNS, order=FIVE_ORDER):
+    """The plan's gates must come in the order that tarn/floorplan.py gives."""
+    names = {name for name, _, _ in columns}
+    drawn = [name for name, _ in order if name in names]
+    wanted = [name for name, _, _ in columns]
+    if drawn != wanted:
+        raise PCellError(f"{NAME}: the five-track plan draws its gates as {' '.join(drawn)}, "
+                         f"but tarn/floorplan.py orders them {' '.join(wanted)}")
 
 # Gate contacts on a common gate sit this far left of the gate line, clear of
 # the strap on its right. INV8's contact at the lower track also keeps Gat.b
@@ -755,6 +770,7 @@ def select_strap(cells, net, x, levels):
 
 def build_five(layout, rules=RULES):
     check_five_devices(read_network(SCHEMATIC, NAME))
+    check_five_order()
     plan = FivePlan()
     top = layout.create_cell(NAME)
     cells = Assembly(layout, top)
