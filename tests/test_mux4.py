@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -43,12 +44,14 @@ def tidy(boxes):
 # ------------------------------------------------------------------------------
 
 def test_every_gate_and_cont_sits_on_a_site_column():
-    pair = euler_pair(**mux4.pair_parameters())
+    # The six-track bands, which hold the output fingers
+    six = fix_template(tracks=6)
+    pair = euler_pair(**mux4.pair_parameters(), template=six)
     gates = [index for index, column in enumerate(mux4.COLUMNS) if column[0] == "G"]
-    assert [round((g0 + g1) / 2, 3) for g0, g1 in pair.gates] == [TEMPLATE.column_x(index) for index in gates]
+    assert [round((g0 + g1) / 2, 3) for g0, g1 in pair.gates] == [six.column_x(index) for index in gates]
     diffusions = {index for index, column in enumerate(mux4.COLUMNS) if column[0] == "D"}
     for diffusion in pair.diffusions:
-        column = round((diffusion.contact_x - TEMPLATE.site_width / 2) / TEMPLATE.site_width, 6)
+        column = round((diffusion.contact_x - six.site_width / 2) / six.site_width, 6)
         assert column == int(column) and int(column) in diffusions
 
 
@@ -68,15 +71,18 @@ def test_columns_fill_the_cell_and_name_every_pin():
         assert column == pytest.approx(round(column)) and 0 <= round(column) < plan.sites, net
 
 
-@pytest.mark.parametrize("template, sites, area", [
-    (fix_template(tracks=5), 24, 27.648),      # 24 x 0.48 x 2.40, the library's
-    (fix_template(tracks=6), 28, 37.9008),     # 28 x 0.48 x 2.82
+@pytest.mark.parametrize("template, sites, area, library", [
+    (fix_template(tracks=5), 24, 27.648, True),      # 24 x 0.48 x 2.40, the library's
+    (fix_template(tracks=6), 29, 39.2544, False),    # 29 x 0.48 x 2.82, the study's only
 ])
-def test_the_cell_fits_the_kit_area_on_the_bounding_box(template, sites, area):
-    # Rails reach half their width beyond the boundary
+def test_drawn_area_on_the_bounding_box(template, sites, area, library):
+    # Rails reach half their width beyond the boundary. The kit's area bounds
+    # the library's cell, and the six-track cell is not in the library.
     width = sites * template.site_width
-    assert width * (template.height + template.rail_width) == pytest.approx(area)
-    assert width * (template.height + template.rail_width) <= 38.1024
+    drawn = width * (template.height + template.rail_width)
+    assert drawn == pytest.approx(area)
+    if library:
+        assert drawn <= 38.1024
 
 
 def test_the_library_draws_the_five_track_cell():
@@ -230,9 +236,9 @@ def schematic_devices():
 def test_mux4_builds_at_five_tracks(five):
     assert (five["tracks"], five["cell_height"]) == (5, pytest.approx(2.10))
     assert five["width"] == pytest.approx(five["sites"] * FIVE.site_width)
-    # 24 sites, against 28 at six tracks: 24.192 um2 against 33.8688 um2
+    # 24 sites, against 29 at six tracks: 24.192 um2 against 35.0784 um2
     assert (five["sites"], five["width"]) == (24, pytest.approx(11.52))
-    assert five["width"] * FIVE.height < mux4.SIX_SITES * TEMPLATE.site_width * TEMPLATE.height
+    assert five["width"] * FIVE.height < mux4.SIX_SITES * SIX.site_width * SIX.height
 
 
 def test_five_track_mux4_draws_the_devices_of_its_schematic(five):
@@ -297,3 +303,61 @@ def test_five_track_gap_just_past_its_limits(rise, message):
     else:
         with pytest.raises(PCellError, match=message):
             mux4.five_levels(template)
+
+
+# ------------------------------------------------------------------------------
+# Six tracks, for the height study
+# ------------------------------------------------------------------------------
+
+SIX = fix_template(tracks=6)
+
+
+def test_six_track_output_fingers_are_the_fewest_that_fit_the_bands():
+    bands = {"n": SIX.n_width_max, "p": SIX.p_width_max}
+    assert bands == {"n": 0.50, "p": 0.74}
+    for gate, widths in mux4.FINGERS.items():
+        fingers = sum(1 for column in mux4.COLUMNS if column[0] == "G" and column[1] == gate)
+        for row, width in zip(("n", "p"), widths):
+            total = sum(device.width for device in schematic_devices()
+                        if device.kind == row and device.gate == gate)
+            assert width <= bands[row]
+            assert fingers * width == pytest.approx(total)
+            assert fingers == math.ceil(total / bands[row] - 1e-9), (gate, row)
+    assert (mux4.FINGERS["TREE_B"], fingers) == ((0.45, 0.735), 2)
+
+
+def test_six_track_pair_widths_follow_the_gates():
+    parameters = mux4.pair_parameters()
+    gates = parameters["n_gates"].split()
+    n_widths = [float(value) for value in parameters["n_widths"].split()]
+    p_widths = [float(value) for value in parameters["p_widths"].split()]
+    for gate, n_width, p_width in zip(gates, n_widths, p_widths):
+        assert (n_width, p_width) == mux4.FINGERS.get(gate, (mux4.N_WIDTH, mux4.P_WIDTH)), gate
+    assert parameters["rows"] == 1
+
+
+@pytest.mark.parametrize("left, right, room", [
+    (("G", "S1", "S1"), ("G", "TREE_B", "TREE_B"), 0.02),
+    (("G", "TREE_B", "TREE_B"), ("G", "TREE", "TREE"), 0.02),
+    (("G", "TREE_B", "TREE_B"), ("G", "TREE_B", "TREE_B"), 0.0),
+    (("G", "S1", "S1"), ("G", "TREE", "TREE"), 0.0),
+])
+def test_six_track_cont_beside_an_activ_step_gets_its_room(left, right, room):
+    assert mux4.step_room(left, right) == room
+
+
+@pytest.fixture(scope="module")
+def six(tmp_path_factory):
+    done = probe(tmp_path_factory.mktemp("six"), 6)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def test_mux4_builds_at_six_tracks(six):
+    assert (six["tracks"], six["cell_height"]) == (6, pytest.approx(2.52))
+    # 29 sites: 35.0784 um2 inside the boundary, 39.2544 um2 with the rail halves
+    assert (six["sites"], six["width"]) == (29, pytest.approx(13.92))
+    assert six["width"] * SIX.height == pytest.approx(35.0784)
+    # Every gate at its drawn width and length, the output stage as two fingers
+    assert six["n_gates"] == [[0.30, 0.13]] * 9 + [[0.45, 0.13]] * 2
+    assert six["p_gates"] == [[0.34, 0.13]] * 9 + [[0.735, 0.13]] * 2

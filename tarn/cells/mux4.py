@@ -17,7 +17,7 @@ from tarn.template import TEMPLATE as T, snap_up
 NAME = "tl_mux4_1"
 SIX_TRACKS = 6
 FIVE_TRACKS = 5
-SIX_SITES = 28
+SIX_SITES = 29
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
 
 FUNCTION = {"X": "(A0*!S0*!S1)+(A1*S0*!S1)+(A2*!S0*S1)+(A3*S0*S1)"}
@@ -33,6 +33,11 @@ PINS = {"A0": "input", "A1": "input", "A2": "input", "A3": "input",
 N_WIDTH = 0.30
 P_WIDTH = 0.34
 
+# Output inverter as two equal fingers (N 0.90 um and P 1.47 um in all), the
+# widest the six-track bands hold. Two fingers put VSS on both ends of the
+# stage, so it shares a diffusion with an inverter on each side.
+FINGERS = {"TREE_B": (0.45, 0.735)}
+
 TRACKS = {"T1": (0.79, 0.95), "T2": (1.13, 1.34), "T3": (1.52, 1.68)}
 POLY_ROWS = {"L": (0.70, 0.83), "U": (1.65, 1.78)}
 CONTACT_Y = {"L": 0.87, "M": 1.235, "U": 1.60}
@@ -46,8 +51,10 @@ LEVELS = {"NP": 0.48, "T1": 0.87, "T2": 1.235, "T3": 1.60, "PP": 2.02}
 
 # One entry a site column: a diffusion ("D", n net, p net), a gate ("G", n
 # gate, p gate) or a column left free for routing ("E", None, None). The
-# order and the routing below came from a feasibility search run outside the
-# library, and are written here as the cell's declared tracks and columns.
+# order and the routing of columns 0 to 19 came from a feasibility search run
+# outside the library, and are written here as the cell's declared tracks and
+# columns. Columns 20 to 28 hold the S1 inverter, the output fingers and the
+# TREE inverter, in the order that leaves TREE the only net over the fingers.
 COLUMNS = [
     ("D", "LOW", "LOW"),
     ("G", "S0_B", "S0"),
@@ -69,32 +76,38 @@ COLUMNS = [
     ("D", "TREE", "TREE"),
     ("G", "S1", "S1_B"),
     ("D", "HIGH", "HIGH"),
-    ("D", "TREE_B", "TREE_B"),
-    ("G", "TREE", "TREE"),
+    ("D", "S1_B", "S1_B"),
+    ("G", "S1", "S1"),
     ("D", "VSS", "VDD"),
     ("G", "TREE_B", "TREE_B"),
     ("D", "X", "X"),
+    ("G", "TREE_B", "TREE_B"),
     ("D", "VSS", "VDD"),
-    ("G", "S1", "S1"),
-    ("D", "S1_B", "S1_B"),
+    ("G", "TREE", "TREE"),
+    ("D", "TREE_B", "TREE_B"),
 ]
 
 # Routing by site column: poly rows L and U (V joins them at a column), poly
 # contacts to T1, T2 or T3, Metal1 tracks, Metal1 at pad height, Metal1 risers
-# between levels, Metal2 columns with their Via1, and the pin columns
+# between levels, Metal2 columns with their Via1, and the pin columns.
+#
+# The output fingers' Activ reaches T1 and T3 height, so no poly row or L or U
+# contact sits beside them. TREE_B takes its contacts on T2, S1 reaches its
+# inverter along the lower poly row, and TREE crosses over the fingers on T3
+# to a contact beyond its gate.
 POLY = [
     ("L", "S0", 8, 14),
     ("U", "S0", 1, 8),
     ("L", "S0_B", 1, 6),
     ("U", "S0_B", 9, 14),
     ("L", "S1", 15, 15),
-    ("L", "S1", 18, 19),
+    ("L", "S1", 18, 21),
     ("U", "S1", 15, 16),
     ("V", "S1", 15, 15),
     ("L", "S1_B", 16, 17),
     ("U", "S1_B", 17, 19),
     ("V", "S1_B", 17, 17),
-    ("L", "TREE", 20, 21),
+    ("U", "TREE", 27, 28),
 ]
 
 CONTACTS = [
@@ -103,10 +116,10 @@ CONTACTS = [
     ("U", 9, "S0_B"),
     ("M", 15, "S1"),
     ("M", 18, "S1"),
-    ("M", 26, "S1"),
     ("U", 19, "S1_B"),
-    ("L", 20, "TREE"),
-    ("L", 23, "TREE_B"),
+    ("U", 28, "TREE"),
+    ("M", 23, "TREE_B"),
+    ("M", 25, "TREE_B"),
 ]
 
 TRACKS_USED = [
@@ -119,12 +132,11 @@ TRACKS_USED = [
     ("T3", "S0", 4, 4),
     ("T2", "S0_B", 6, 7),
     ("T3", "S0_B", 9, 9),
-    ("T2", "S1", 15, 26),
-    ("T1", "S1_B", 27, 27),
-    ("T2", "S1_B", 27, 27),
-    ("T3", "S1_B", 19, 27),
-    ("T1", "TREE", 18, 20),
-    ("T1", "TREE_B", 21, 23),
+    ("T2", "S1", 15, 18),
+    ("T3", "S1_B", 19, 20),
+    ("T1", "TREE", 18, 21),
+    ("T3", "TREE", 21, 28),
+    ("T2", "TREE_B", 23, 28),
 ]
 
 BRIDGES = [
@@ -133,9 +145,8 @@ BRIDGES = [
     ("PP", "HIGH", 18, 19),
     ("NP", "S0_B", 7, 9),
     ("PP", "S0_B", 7, 9),
-    ("PP", "S1_B", 26, 27),
     ("NP", "TREE", 17, 18),
-    ("NP", "TREE_B", 20, 21),
+    ("PP", "TREE_B", 27, 28),
 ]
 
 RISERS = [
@@ -146,9 +157,10 @@ RISERS = [
     ("HIGH", 10, "T2", "PP"),
     ("HIGH", 18, "T3", "PP"),
     ("S0_B", 9, "T3", "PP"),
-    ("S1_B", 27, "NP", "PP"),
+    ("S1_B", 20, "T3", "PP"),
     ("TREE", 18, "NP", "T1"),
-    ("TREE_B", 21, "NP", "T1"),
+    ("TREE", 21, "T1", "T3"),
+    ("TREE_B", 28, "NP", "T2"),
 ]
 
 METAL2 = [
@@ -158,7 +170,8 @@ METAL2 = [
     ("HIGH", 19, "NP", "PP", ("NP", "PP")),
     ("S0_B", 7, "NP", "PP", ("NP", "T2", "PP")),
     ("TREE", 17, "NP", "PP", ("NP", "PP")),
-    ("TREE_B", 20, "NP", "PP", ("NP", "PP")),
+    ("S1_B", 20, "NP", "PP", ("NP", "PP")),
+    ("TREE_B", 28, "T2", "PP", ("T2", "PP")),
 ]
 
 PIN_COLUMNS = {
@@ -180,8 +193,25 @@ def column_x(column):
 # Devices
 # ------------------------------------------------------------------------------
 
+def gate_widths(column):
+    """N and P width of a gate column, a finger's own where it has one."""
+    return FINGERS.get(column[1], (N_WIDTH, P_WIDTH))
+
+
+def step_room(left, right):
+    """Room that a Cont beside an Activ step needs, as EulerPair counts it."""
+    if gate_widths(left) == gate_widths(right):
+        return 0.0
+    return round(2 * max(0.0, RULES["Gat.d"] + RULES["Cnt.c"] - RULES["Cnt.f"]), 3)
+
+
 def pair_parameters(columns=None):
-    """EulerPair parameters with every gate and Cont on a site column."""
+    """EulerPair parameters with every gate and Cont on a site column.
+
+    One Cont row a diffusion, the top one in a wide P finger, keeps the P pads
+    clear of T3. A wide N finger's pad sits higher than the others, so T1
+    stays off the fingers.
+    """
     columns = COLUMNS if columns is None else columns
     gates = [index for index, column in enumerate(columns) if column[0] == "G"]
     length = RULES["Gat.a"]
@@ -212,7 +242,8 @@ def pair_parameters(columns=None):
             only = between[0]
             n_nets.append(columns[only][1])
             p_nets.append(columns[only][2])
-            spaces.append(round(right_edge - left_edge - contacted, 3))
+            room = step_room(columns[previous], columns[index])
+            spaces.append(round(right_edge - left_edge - contacted - room, 3))
             shifts.append(round(column_x(only) - (left_edge + right_edge) / 2, 3))
         else:
             left, right = between[0], between[-1]
@@ -225,15 +256,15 @@ def pair_parameters(columns=None):
             n_gates.append(columns[index][1])
             p_gates.append(columns[index][2])
         previous = index
-    count = len(gates)
+    widths = [gate_widths(columns[index]) for index in gates]
     contacts = ["-" if n == p else "-/-" for n, p in zip(n_gates, p_gates)]
     return {
         "n_gates": " ".join(n_gates), "p_gates": " ".join(p_gates),
         "n_nets": " ".join(n_nets), "p_nets": " ".join(p_nets),
-        "n_widths": " ".join([f"{N_WIDTH:g}"] * count), "p_widths": " ".join([f"{P_WIDTH:g}"] * count),
+        "n_widths": " ".join(f"{n:g}" for n, _ in widths), "p_widths": " ".join(f"{p:g}" for _, p in widths),
         "spaces": " ".join(f"{value:g}" for value in spaces),
         "shifts": " ".join(str(value) for value in shifts),
-        "contacts": " ".join(contacts), "bare": "-",
+        "contacts": " ".join(contacts), "rows": 1, "bare": "-",
     }
 
 
