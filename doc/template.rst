@@ -498,6 +498,21 @@ and then TREE and the upper one for HIGH. Every diffusion net shared by the N
 and P rows crosses the gap on Metal2, and the pins A0 to A3 and X span both
 Cont rows. The devices keep their schematic widths (N 0.30 um, P 0.34 um).
 
+At six tracks ``tl_mux4_1`` is drawn in 29 sites from the schematic whose
+output inverter has the drive of ``sg13g2_mux4_1`` (N 0.90 um, P 1.47 um). The
+six-track bands hold N 0.50 um and P 0.74 um, so the inverter is drawn as two
+equal parallel fingers of N 0.45 um and P 0.735 um, which the lvs check merges.
+Two fingers put VSS at both ends of the stage, so it shares a diffusion with
+the S1 inverter on its left and the TREE inverter on its right. Three fingers
+of N 0.30 um and P 0.49 um would end the stage on X, which takes a diffusion
+break, and add a gate, so the same floor plan would take 32 sites by a count
+of its columns (it was not drawn). The Activ of the fingers reaches the height
+of the T1 and T3 tracks, so no poly row or gate contact sits beside them.
+TREE_B takes a contact on each finger's gate on T2, S1 reaches its inverter on
+the lower poly row, and TREE crosses over the fingers on T3 to a contact beyond
+its gate. Each diffusion has one Cont row, the top one in the wide P fingers,
+which keeps the P pads clear of T3.
+
 The cells at both heights are listed in the next table. Area is
 the cell boundary, as in the kit's LEF, and Drawn adds the rail halves beyond
 it. The hit-points are those of ``tarn/access.py``. Every cell at both heights
@@ -537,10 +552,10 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - A0 to A3 and X 4, S0 2, S1 2
    * - ``tl_mux4_1``
      - 6
-     - 28
-     - 13.44
-     - 33.8688
-     - 37.9008
+     - 29
+     - 13.92
+     - 35.0784
+     - 39.2544
      - A0 to A3 and X 5, S0 2, S1 2
    * - ``tl_tap_1``
      - 5
@@ -557,14 +572,33 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - 2.7072
      - no signal pins
 
-The figures are those of ``make study`` at the merge of the five-track MUX4,
-before the library was moved. The MUX4 decides the height, and the study
-chooses five tracks: 24.192 um2 against 33.8688 um2, with at least two
+The five-track rows are those of ``make study`` at the merge of the five-track
+MUX4, before the library was moved, when the output inverter was N 0.30 um and
+P 0.34 um. The MUX4 decides the height, and that study chose five tracks with
+24.192 um2 against 33.8688 um2 (28 sites at six tracks), with at least two
 hit-points on every signal pin. ``tarn/template.py`` was then fixed at five
 tracks, and ``tl_inv_1`` and ``tl_tap_1`` were rebuilt from it. The
 five-track MUX4 has internal Metal2 columns off the site grid and select nets
 in poly bars up to about 3 um long. Neither is judged by the study, which runs
 no pex, and both stand in ``signoff/pending``.
+
+The six-track rows are those of the six-track half of ``make study`` at commit
+0bcb102, run alone with the commands below. The run passed drc, abutment, lvs
+and lef for the three cells.
+
+.. code-block:: console
+
+   $ for cell in tl_tap_1 tl_cfglat_1 tl_mux4_1; do
+   >     TARN_TRACKS=6 make gds lef BUILD=build/study/6 CELLS=$cell
+   > done
+   $ TARN_TRACKS=6 .venv/bin/python -m tarn.access --lef build/study/6/lef \
+   >     --out build/study/6/access tl_tap_1 tl_cfglat_1 tl_mux4_1
+   $ signoff run signoff/height.toml -D tracks=6 --only drc,abutment,lvs,lef \
+   >     --out build/study/6/signoff
+
+The specification's area limit for ``tl_mux4_1`` (38.1024 um2, the area of
+``sg13g2_mux4_1``) bounds the library's cell. The six-track MUX4 is a study
+cell and is not in the library, so the limit does not apply to it.
 
 11. Rules
 =========
