@@ -419,6 +419,9 @@ def arrange(cell, devices, tracks=GAP_TRACKS, visit_limit=VISIT_LIMIT, template=
     edges on a signal net rather than a supply. Ties, the mirror image among
     them, go to the order whose columns, read from the left, sort first by
     (N right net, N left net, P right net, P left net, N name, P name).
+    Eight orders of tl_mux4_1 tie on cost (its mirror image, its S0
+    polarities swapped and its LOW and HIGH branches exchanged), and this
+    rule was chosen because it takes the one that tarn/cells/mux4.py draws.
     """
     found = units(cell, devices, template)
     search = Search(cell, found, tracks, visit_limit)

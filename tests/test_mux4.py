@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tarn import layers
+from tarn import floorplan, layers
 from tarn.cells import mux4
 from tarn.drawing import dbu, new_layout
 from tarn.euler import read_network
@@ -361,3 +361,31 @@ def test_mux4_builds_at_six_tracks(six):
     # Every gate at its drawn width and length, the output stage as two fingers
     assert six["n_gates"] == [[0.30, 0.13]] * 9 + [[0.45, 0.13]] * 2
     assert six["p_gates"] == [[0.34, 0.13]] * 9 + [[0.735, 0.13]] * 2
+
+
+# ------------------------------------------------------------------------------
+# Column order
+# ------------------------------------------------------------------------------
+
+def test_the_plan_draws_the_order_of_the_floorplan_search():
+    mux4.check_five_order()
+    found = floorplan.place(mux4.SCHEMATIC, mux4.NAME)
+    drawn = [name for name, _ in mux4.FIVE_ORDER if name in mux4.FIVE_GATES]
+    named = [mux4.LABELS[column.n.device.name][unit.finger - 1]
+             for column, unit in zip(found.placement.columns, found.units)]
+    assert drawn == named == ["INV0", "TG2", "TG0", "TG3", "TG1", "TG6", "TG7", "INV1", "INV8",
+                              "INV9", "INV9B", "INV9C"]
+
+
+def test_the_plan_refuses_another_order():
+    columns = list(mux4.FIVE_COLUMNS)
+    columns[1], columns[2] = columns[2], columns[1]
+    with pytest.raises(PCellError, match="tarn/floorplan.py orders them INV0 TG0 TG2"):
+        mux4.check_five_order(tuple(columns))
+
+
+def test_a_column_the_plan_does_not_name_is_refused(tmp_path):
+    schematic = tmp_path / "tl_mux4_1.spice"
+    schematic.write_text(mux4.SCHEMATIC.read_text().replace("XMN8 ", "XMN10 "))
+    with pytest.raises(PCellError, match="places XMN10 finger 1"):
+        mux4.five_floorplan(schematic)

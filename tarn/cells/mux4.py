@@ -7,9 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tarn import layers
+from tarn import floorplan, layers
 from tarn.drawing import Drawing
-from tarn import floorplan
 from tarn.euler import read_network
 from tarn.library import Assembly, check_height
 from tarn.pcells import RULES, PCellError, gate_pad, pin_strap
