@@ -75,13 +75,17 @@ and steps are kept off round numbers, because ngspice 45 stops with
 "Timestep too small" where a step lands within rounding of a ramp's corner,
 which round values made happen in the latch.
 
-``tests/test_tables.py`` holds rows 0 and 6 of ``tl_inv_1`` at tt to runs
-with a tenth of the step, within 0.5 % or 1 ps. A one-off run of the three
-cells at both corners with a tenth of the step, outside CI, found no entry
-beyond 5 % or 2 ps, but 112 of the 1,568 delay and transition entries of
-``tl_mux4_1`` at tt and 111 at ss beyond 0.5 % or 1 ps, the worst 1.98 % (a
-``cell_fall`` of an S0 arc at 0.3 pF), and up to 1.01 % in the latch
-(``release1:characterise:step-multistage``).
+``tests/test_tables.py`` holds rows 0 and 6 of ``tl_inv_1``, rows 0 and 2
+of ``tl_mux4_1`` and rows 0 and 3 of ``tl_cfglat_1`` at tt to runs with a
+tenth of the step, within 0.5 % or 1 ps. A one-off run of ``tl_mux4_1`` and
+``tl_cfglat_1`` at both corners with a tenth of the step, outside CI, on the
+extracted netlists of commit 3903640, found no entry beyond 5 % or 2 ps and
+no MUX4 entry beyond 0.5 % or 1 ps, but 8 of the 392 latch entries at tt and
+9 at ss beyond it, the worst 1.01 % (GATE to Q ``cell_rise`` at slew 0.3294
+ns and 0.3 pF, which the latch's test shows as an expected failure,
+``release1:characterise:step-multistage``). Before the MUX4's output stage
+was resized, 112 of its 1,568 entries at tt and 111 at ss missed 0.5 % or
+1 ps.
 
 1.3 Energy, leakage and capacitance
 -----------------------------------

@@ -484,8 +484,8 @@ fingers in each row (N 0.26 and 0.24 um, P 0.30 and 0.40 um), which the lvs
 check merges before it compares sizes. The narrower N finger takes its Cont in
 the bands of its neighbours.
 
-At five tracks ``tl_mux4_1`` is drawn from the same schematic in 24 sites.
-The transmission gates of one select polarity share two poly bars in the gap,
+At five tracks ``tl_mux4_1`` is drawn from the same schematic in 26 sites,
+in the column order that ``tarn/floorplan.py`` finds for it. The transmission gates of one select polarity share two poly bars in the gap,
 the N gates on the lower bar and the P gates on the upper one. S0 runs from
 its inverter's gate along the upper bar of the S0_B and S0 gates (A0 and A2)
 and the lower bar of the S0 and S0_B gates (A1 and A3). Between the two groups
@@ -496,7 +496,11 @@ S1_B cross the same way in a second field between the two second-level
 gates. Both Metal1 tracks stay free through the fields, the lower one for LOW
 and then TREE and the upper one for HIGH. Every diffusion net shared by the N
 and P rows crosses the gap on Metal2, and the pins A0 to A3 and X span both
-Cont rows. The devices keep their schematic widths (N 0.30 um, P 0.34 um).
+Cont rows. The devices keep their schematic widths (N 0.30 um, P 0.34 um),
+except the output inverter (N 0.90 um, P 1.47 um), which is drawn as three
+equal fingers of N 0.30 um and P 0.49 um. Its gates take a contact each on
+the lower track, which carries TREE_B, and X joins its two diffusions on the
+upper track, which is free past the S1 pin.
 
 At six tracks ``tl_mux4_1`` is drawn in 29 sites from the schematic whose
 output inverter has the drive of ``sg13g2_mux4_1`` (N 0.90 um, P 1.47 um). The
@@ -545,10 +549,10 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - D 5, GATE 3, Q 2
    * - ``tl_mux4_1``
      - 5
-     - 24
-     - 11.52
-     - 24.1920
-     - 27.6480
+     - 26
+     - 12.48
+     - 26.2080
+     - 29.9520
      - A0 to A3 and X 4, S0 2, S1 2
    * - ``tl_mux4_1``
      - 6
@@ -572,33 +576,20 @@ passed drc, abutment, lvs and lef in ``signoff run signoff/height.toml``.
      - 2.7072
      - no signal pins
 
-The five-track rows are those of ``make study`` at the merge of the five-track
-MUX4, before the library was moved, when the output inverter was N 0.30 um and
-P 0.34 um. The MUX4 decides the height, and that study chose five tracks with
-24.192 um2 against 33.8688 um2 (28 sites at six tracks), with at least two
-hit-points on every signal pin. ``tarn/template.py`` was then fixed at five
-tracks, and ``tl_inv_1`` and ``tl_tap_1`` were rebuilt from it. The
-five-track MUX4 has internal Metal2 columns off the site grid and select nets
-in poly bars up to about 3 um long. Neither is judged by the study, which runs
-no pex, and both stand in ``signoff/pending``.
+The rows are those of ``make study`` at commit de624c1, which passed drc,
+abutment, lvs and lef for the three cells at both heights. The MUX4 decides
+the height, and the study chooses five tracks, 26.208 um2 against 35.0784
+um2, with at least two hit-points on every signal pin. The first study, at
+the merge of the five-track MUX4 and before the library was moved, chose five
+tracks with the output inverter at N 0.30 um and P 0.34 um (24 sites against
+28). ``tarn/template.py`` was then fixed at five tracks, and ``tl_inv_1`` and
+``tl_tap_1`` were rebuilt from it. The five-track MUX4 has internal Metal2
+columns off the site grid and select nets in poly bars up to about 3 um long.
+Neither is judged by the study, and both stand in ``signoff/pending``.
 
-The six-track rows are those of the six-track half of ``make study`` at commit
-0bcb102, run alone with the commands below. The run passed drc, abutment, lvs
-and lef for the three cells.
-
-.. code-block:: console
-
-   $ for cell in tl_tap_1 tl_cfglat_1 tl_mux4_1; do
-   >     TARN_TRACKS=6 make gds lef BUILD=build/study/6 CELLS=$cell
-   > done
-   $ TARN_TRACKS=6 .venv/bin/python -m tarn.access --lef build/study/6/lef \
-   >     --out build/study/6/access tl_tap_1 tl_cfglat_1 tl_mux4_1
-   $ signoff run signoff/height.toml -D tracks=6 --only drc,abutment,lvs,lef \
-   >     --out build/study/6/signoff
-
-The specification's area limit for ``tl_mux4_1`` (38.1024 um2, the area of
-``sg13g2_mux4_1``) bounds the library's cell. The six-track MUX4 is a study
-cell and is not in the library, so the limit does not apply to it.
+The study cells are not in the library, so the specification's area limit of
+the nearest kit cell applies to the five-track cells alone. The six-track MUX4
+(39.2544 um2 drawn) would exceed the 38.1024 um2 of ``sg13g2_mux4_1``.
 
 11. Rules
 =========

@@ -39,6 +39,8 @@ ENERGY_FACTOR  = 1.35
 LOAD_CHARGE    = 1e-3
 MUX4_ROWS      = (0, 2)
 MUX4_COLUMNS   = (0, 5, 6)
+LATCH_ROWS     = (0, 3)
+LATCH_COLUMNS  = (5, 6)
 
 # Second deck measure of each table
 EDGE_FIGURES = {"cell_rise": "rise_delay", "rise_transition": "rise_transition",
@@ -294,13 +296,6 @@ def mux4_steps(tmp_path_factory):
     return found
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "deck.sweep_deck's maximum step is a 25th of the output's expected transition, 152 ps at 0.3 pF, "
-    "which is coarse for the MUX4's internal stages: at slew 0.0186 ns cell_fall is 1.1628 ns against "
-    "1.1539 ns (0.18 pF) and 1.8265 against 1.8128 ns (0.3 pF) with ten times finer steps. On the full "
-    "index 112 of 1568 MUX4 delay and transition entries at tt and 111 at ss miss 0.5 % or 1 ps, by at "
-    "most 1.98 % (cell_fall of an S0 arc, 1.9211 against 1.9599 ns at slew 0.3294 ns and 0.3 pF), and "
-    "none misses the 5 % or 2 ps of signoff's arcs check"))
 def test_mux4_keeps_to_finer_steps(mux4_steps):
     places = [(f"{row}][{column}", (row_index, column_index), (row_index, column_index))
               for row_index, row in enumerate(MUX4_ROWS) for column_index, column in enumerate(MUX4_COLUMNS)]
@@ -315,6 +310,38 @@ def test_mux4_energy_keeps_to_finer_steps(mux4_steps):
         if not fine / ENERGY_FACTOR <= coarse <= fine * ENERGY_FACTOR:
             misses.append(f"[{row}][{column}] {coarse * 1e3:.2f} against {fine * 1e3:.2f} fJ")
     assert misses == []
+
+
+@pytest.fixture(scope="module")
+def latch_steps(tmp_path_factory):
+    """tl_cfglat_1 GATE to Q at tt on rows 0 and 3 and loads 5 and 6, with the
+    kit's steps and with ten times finer ones."""
+    cell = logic.cell(MODULES["tl_cfglat_1"])
+    corner = kit.corner("tt")
+    path = extracted("tl_cfglat_1")
+    ports = netlist.ports(path, cell.name, cell.inputs + cell.outputs)
+    arc = next(arc for arc in logic.arcs(cell) if arc.name == "GATE_Q_non")
+    conventions = subset(kit.conventions(corner), LATCH_ROWS, LATCH_COLUMNS)
+    jobs, found = [], {}
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        for label in ("kit", "finer"):
+            if label == "finer":
+                finer(monkeypatch)
+            folder = tmp_path_factory.mktemp(f"latch_{label}")
+            found[label] = tables.sweep(cell, ports, arc, arc.states[0], corner, conventions, path, folder,
+                                        jobs, label)
+    return found
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "deck.sweep_deck's maximum step follows Q's expected transition, which is coarse for the latch's "
+    "internal stages: GATE to Q cell_rise at slew 0.3294 ns and 0.3 pF is 1.5463 ns against 1.5307 ns "
+    "(1.01 %) with ten times finer steps. On the full index 8 of 392 latch delay and transition entries "
+    "at tt and 9 at ss miss 0.5 % or 1 ps, and none misses the 5 % or 2 ps of signoff's arcs check"))
+def test_latch_keeps_to_finer_steps(latch_steps):
+    places = [(f"{row}][{column}", (row_index, column_index), (row_index, column_index))
+              for row_index, row in enumerate(LATCH_ROWS) for column_index, column in enumerate(LATCH_COLUMNS)]
+    assert step_misses(latch_steps["kit"], latch_steps["finer"], TIMING, places) == []
 
 
 def test_mux4_load_charge_is_its_capacitance_times_vdd(tmp_path):

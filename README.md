@@ -215,6 +215,17 @@ as `y@dx` (`n/p` for a split column, `-` for none), and `spaces` and `shifts`
 widen a diffusion or move its Cont column. `tarn.pcells.pair_parameters`
 writes the gates, nets and widths from the columns of an Euler placement.
 
+`tarn/floorplan.py` orders cells built from transmission gates and
+inverters, such as `tl_mux4_1`. It pairs each transmission gate's devices in
+one column, draws a device wider than its band as equal fingers, and
+searches for the order of fewest diffusion breaks, then least Metal1 in the
+gap, that keeps every net that needs a track within the gap's two Metal1
+tracks and keeps each select's transmission gates in one run beside its
+inverter. The five-track MUX4 takes its order from it, and the command below
+prints the columns, breaks and tracks.
+
+    .venv/bin/python -m tarn.floorplan cells/tl_mux4_1.spice tl_mux4_1
+
 ## 5. Repository
 
 The folders are laid out as shown in the table.
