@@ -25,7 +25,8 @@ printed by each CI run and is not recorded here.
 
 The present build holds the height study (``tarn/template.py`` with
 ``tests/test_template.py``, and ``make study`` with ``tarn/height.py``), the
-PCells with ``EulerPair``, the Euler placement (``tarn/euler.py``), the
+PCells with ``EulerPair``, the Euler placement (``tarn/euler.py``) and the
+column search of the MUX4 (``tarn/floorplan.py``), the
 hit-point count (``tarn/access.py``), the cells ``tl_inv_1``, ``tl_tap_1``,
 ``tl_cfglat_1``, ``tl_mux4_1`` and ``tl_fill_1`` with their LEF, Verilog and
 Liberty, the characteriser (``tarn/characterise``), the retention, tap and
