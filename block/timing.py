@@ -29,8 +29,10 @@ SLEW = 0.0966
 LOAD_CELL = "tl_mux4_1"
 LOAD_PINS = ("A0", "A1", "A2", "A3")
 
-# Largest difference allowed between OpenSTA and the hand sum of a hop
-TOLERANCE = 0.05
+# Largest difference allowed between OpenSTA and the hand sum of a hop. The
+# resized MUX4's rise and fall delays lie within 5 % of each other at the
+# tile's slew, so a wider tolerance would pass a swapped edge.
+TOLERANCE = 0.02
 
 TIMEOUT = 600
 

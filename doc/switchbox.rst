@@ -494,14 +494,18 @@ when no path runs from a ``*_IN`` port to a ``*_OUT`` port, when either
 output edge has no hop, and when a record of OpenSTA cannot be read. The
 flow's SPEF annotates all 84 nets of the tile. Each run also adds up its
 worst hop in the way of a hand calculation, and fails when OpenSTA differs
-from that sum by more than 5 %. The sum is the Elmore delay of the two wires from the SPEF, with the
-pin capacitances from the Liberty, plus the MUX4's ``cell_rise`` or
-``cell_fall`` interpolated at the stated slew and the output net's whole
-capacitance. The Elmore delay is an upper bound of a wire's 50 % delay,
-and the wires add less than 2 ps in the library's tile. The tests in
-``tests/test_tile_sta.py`` compare the same sum, worked out term by term,
-with OpenSTA on a one-MUX4 case (``tests/cases/sta/hop.spef``) whose wires
-have an Elmore delay of 14 ps.
+from that sum by more than 2 %. The sum is the Elmore delay of the two wires
+from the SPEF, with the pin capacitances from the Liberty, plus the MUX4's
+``cell_rise`` or ``cell_fall`` interpolated at the stated slew and the output
+net's whole capacitance. The Elmore delay is an upper bound of a wire's 50 %
+delay, and the wires add less than 2 ps in the library's tile, where the sum
+and OpenSTA differ by 0.07 %. The MUX4's rise and fall delays lie within
+5 % of each other at the tile's slew, so the tolerance is kept below that
+to avoid passing a swapped edge. The tests in ``tests/test_tile_sta.py``
+compare the same sum, worked out term by term, with OpenSTA on a one-MUX4
+case (``tests/cases/sta/hop.spef``) whose wires have an Elmore delay of
+14 ps, at a slew of 0.03 ns, where the two edges differ by about 10 % and
+the sum agrees with OpenSTA within 0.5 %.
 
 The worst hops of the tile, from ``make tile-sta``, are given in the next
 table.

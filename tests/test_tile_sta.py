@@ -23,8 +23,10 @@ HOP_SPEF = CASES / "hop.spef"
 TYPICAL = ROOT / "lib" / "tarn_lattice_tt_1p20V_25C.lib"
 KIT_TECH = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
-# Off the index on both axes, so the hand sum interpolates in each
-SLEW = 0.15
+# Off the index on both axes, so the hand sum interpolates in each, and
+# where the MUX4's rise and fall delays differ by about 10 %, so that a
+# swapped edge misses the hand sum
+SLEW = 0.03
 
 
 @pytest.fixture(scope="module")
@@ -217,12 +219,12 @@ def test_product_hand_sum_agrees(hop_report, library, load, edge):
     assert parts == pytest.approx(by_hand(library, edge, SLEW, load), rel=1e-9)
 
 
-@pytest.mark.parametrize("delay", [1.049, 0.951])
+@pytest.mark.parametrize("delay", [1.019, 0.981])
 def test_hand_check_passes_within_tolerance(delay):
     assert abs(timing.check_hand(delay, 1.0, "case")) < timing.TOLERANCE
 
 
-@pytest.mark.parametrize("delay", [1.051, 0.949, 2.0, 0.5])
+@pytest.mark.parametrize("delay", [1.021, 0.979, 2.0, 0.5])
 def test_hand_check_fails_past_tolerance(delay):
     with pytest.raises(TimingError, match="differs from the hand sum"):
         timing.check_hand(delay, 1.0, "case")
@@ -276,7 +278,8 @@ def test_area_report_parses():
 
 
 def test_cell_area_matches_the_liberty(library):
-    areas = area.parse(report_text("area_good.txt"))
+    # Records of make tile-sta on the tile of commit 3903640
+    areas = area.parse(report_text("area_tile.txt"))
     by_liberty = sum(float(library.child("cell", master.name).get("area")) * master.count
                      for master in areas.masters if master.kind == area.LOGIC)
     assert areas.total(area.LOGIC) == pytest.approx(by_liberty, rel=1e-6)
