@@ -633,7 +633,7 @@ The two tiles are compared in the next table.
      - 1.02
    * - Flow (core-seconds)
      - 18.9
-     - 170, 185
+     - 45.4
      -
 
 The kit's worst hops are S_IN[2] to W_OUT[2] through A2 of ``mux_W2`` at tt
@@ -642,17 +642,19 @@ rising hops are 0.257 ns at tt and 0.393 ns at ss. The library's tile meets
 the kit tile's worst hop at tt (0.272 against 0.282 ns) and is 2 % slower at
 ss (0.440 against 0.431 ns). The library's rising hop stays the slower edge,
 against the kit's falling one. ``make tile-kit`` took
-170 and 185 core-seconds in two runs, so it is not part of ``make check``.
-Detailed routing to the kit's Metal1 pins alone takes 63 s of it, against
-11 s in the library's tile.
+170 and 185 core-seconds in two earlier runs and 45.4 in the run of this
+table, and it is not part of ``make check``. Detailed routing took 15.7 s in
+the kit's tile against 2.7 s in the library's, in the runs of this table.
 
 8.4 Runs
 --------
 
 The figures of this section were made by the commands in the next table, on
 the netlists of ``block/switchbox.toml`` and the committed Liberty files. The
-library's tile was run at commit 3903640, the first with the resized MUX4,
-and the kit's tile at commit fa4cc72, since nothing of it has changed.
+library's tile was run at commit 3903640, the first with the resized MUX4.
+The kit's tile was run again with ``make tile-kit`` at commit de624c1 and
+gave the hop delays and areas of its first run at commit fa4cc72, with its
+hand sums within 0.4 % of OpenSTA.
 
 .. list-table::
    :header-rows: 1
