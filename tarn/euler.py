@@ -251,6 +251,35 @@ def read_network(path, cell) -> list[Device]:
 # Row search
 # ------------------------------------------------------------------------------
 
+def trail_cover(edges):
+    """Fewest trails covering the edges, given as ((net, net), count), and the
+    nets a fewest cover can start from.
+
+    Each connected group of nets takes one trail, or half its odd-degree nets
+    where it has more than two. A cover can start at a net of odd degree, or
+    at any net of a group without one.
+    """
+    parent, degree = {}, {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for (first, second), number in edges:
+        degree[first] = degree.get(first, 0) + number
+        degree[second] = degree.get(second, 0) + number
+        parent[root(first)] = root(second)
+    odd = {}
+    for net, value in degree.items():
+        odd[root(net)] = odd.get(root(net), 0) + value % 2
+    trails = sum(max(1, value // 2) for value in odd.values())
+    free = frozenset(net for net, value in degree.items() if value % 2 or not odd[root(net)])
+    return trails, free
+
+
 class Row:
     """Fewest breaks of one row, and every move that keeps to them.
 
@@ -320,31 +349,9 @@ class Row:
 
     def trails(self, counts):
         """Devices left, fewest trails covering them, and the nets a fewest cover can start from."""
-        if counts in self.covers:
-            return self.covers[counts]
-        parent, degree = {}, {}
-
-        def root(net):
-            parent.setdefault(net, net)
-            while parent[net] != net:
-                parent[net] = parent[parent[net]]
-                net = parent[net]
-            return net
-
-        devices = 0
-        for number, key in zip(counts, self.keys):
-            if number:
-                first, second = key[0]
-                devices += number
-                degree[first] = degree.get(first, 0) + number
-                degree[second] = degree.get(second, 0) + number
-                parent[root(first)] = root(second)
-        odd = {}
-        for net, value in degree.items():
-            odd[root(net)] = odd.get(root(net), 0) + value % 2
-        trails = sum(max(1, value // 2) for value in odd.values())
-        free = frozenset(net for net, value in degree.items() if value % 2 or not odd[root(net)])
-        self.covers[counts] = devices, trails, free
+        if counts not in self.covers:
+            edges = [(key[0], number) for number, key in zip(counts, self.keys) if number]
+            self.covers[counts] = (sum(counts), *trail_cover(edges))
         return self.covers[counts]
 
     def options(self, state):

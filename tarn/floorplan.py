@@ -7,7 +7,7 @@ import math
 import sys
 from dataclasses import dataclass, replace
 
-from tarn.euler import Column, Device, EulerError, Placement, Slot, read_network
+from tarn.euler import Column, Device, EulerError, Placement, Slot, read_network, trail_cover
 from tarn.template import TEMPLATE
 
 # Metal1 tracks of the N to P gap beside the two poly bars, at five tracks
@@ -257,27 +257,11 @@ class Search:
         if key not in self.bounds:
             total = 0
             for row in (0, 1):
-                parent, degree = {}, {}
-
-                def root(net):
-                    parent.setdefault(net, net)
-                    while parent[net] != net:
-                        net = parent[net]
-                    return net
-
-                for number, members in zip(state.counts, self.members):
-                    if number:
-                        first, second = members[0].nets(False)[row]
-                        degree[first] = degree.get(first, 0) + number
-                        degree[second] = degree.get(second, 0) + number
-                        parent[root(first)] = root(second)
-                odd = {}
-                for net, value in degree.items():
-                    odd[root(net)] = odd.get(root(net), 0) + value % 2
-                trails = sum(max(1, value // 2) for value in odd.values())
+                edges = [(members[0].nets(False)[row], number)
+                         for number, members in zip(state.counts, self.members) if number]
+                trails, starts = trail_cover(edges)
                 end = None if state.ends is None else state.ends[row]
-                free = end is None or (end in degree and (degree[end] % 2 or not odd[root(end)]))
-                total += max(0, trails - free)
+                total += max(0, trails - (end is None or end in starts))
             self.bounds[key] = total
         return self.bounds[key]
 

@@ -275,25 +275,30 @@ def test_inverter_first_and_last_rows_keep_to_finer_steps(inverter_tt, tmp_path,
     assert step_misses(inverter_tt.found.tables, fine, TIMING, places) == []
 
 
-@pytest.fixture(scope="module")
-def mux4_steps(tmp_path_factory):
-    """tl_mux4_1 A0 to X at tt on rows 0 and 2 and loads 0, 5 and 6, with the
-    kit's steps and with ten times finer ones."""
-    cell = logic.cell(MODULES["tl_mux4_1"])
+def step_sweeps(factory, name, arc_name, rows, columns):
+    """One arc of a cell at tt on a subset of the index, with the kit's steps and
+    with ten times finer ones."""
+    cell = logic.cell(MODULES[name])
     corner = kit.corner("tt")
-    path = extracted("tl_mux4_1")
+    path = extracted(name)
     ports = netlist.ports(path, cell.name, cell.inputs + cell.outputs)
-    arc = next(arc for arc in logic.arcs(cell) if arc.name == "A0_X_positive")
-    state = arc.states[0]
-    conventions = subset(kit.conventions(corner), MUX4_ROWS, MUX4_COLUMNS)
+    arc = next(arc for arc in logic.arcs(cell) if arc.name == arc_name)
+    conventions = subset(kit.conventions(corner), rows, columns)
     jobs, found = [], {}
     with pytest.MonkeyPatch.context() as monkeypatch:
         for label in ("kit", "finer"):
             if label == "finer":
                 finer(monkeypatch)
-            folder = tmp_path_factory.mktemp(f"mux4_{label}")
-            found[label] = tables.sweep(cell, ports, arc, state, corner, conventions, path, folder, jobs, label)
+            folder = factory.mktemp(f"{name}_{label}")
+            found[label] = tables.sweep(cell, ports, arc, arc.states[0], corner, conventions, path, folder,
+                                        jobs, label)
     return found
+
+
+@pytest.fixture(scope="module")
+def mux4_steps(tmp_path_factory):
+    """tl_mux4_1 A0 to X on rows 0 and 2 and loads 0, 5 and 6."""
+    return step_sweeps(tmp_path_factory, "tl_mux4_1", "A0_X_positive", MUX4_ROWS, MUX4_COLUMNS)
 
 
 def test_mux4_keeps_to_finer_steps(mux4_steps):
@@ -314,23 +319,8 @@ def test_mux4_energy_keeps_to_finer_steps(mux4_steps):
 
 @pytest.fixture(scope="module")
 def latch_steps(tmp_path_factory):
-    """tl_cfglat_1 GATE to Q at tt on rows 0 and 3 and loads 5 and 6, with the
-    kit's steps and with ten times finer ones."""
-    cell = logic.cell(MODULES["tl_cfglat_1"])
-    corner = kit.corner("tt")
-    path = extracted("tl_cfglat_1")
-    ports = netlist.ports(path, cell.name, cell.inputs + cell.outputs)
-    arc = next(arc for arc in logic.arcs(cell) if arc.name == "GATE_Q_non")
-    conventions = subset(kit.conventions(corner), LATCH_ROWS, LATCH_COLUMNS)
-    jobs, found = [], {}
-    with pytest.MonkeyPatch.context() as monkeypatch:
-        for label in ("kit", "finer"):
-            if label == "finer":
-                finer(monkeypatch)
-            folder = tmp_path_factory.mktemp(f"latch_{label}")
-            found[label] = tables.sweep(cell, ports, arc, arc.states[0], corner, conventions, path, folder,
-                                        jobs, label)
-    return found
+    """tl_cfglat_1 GATE to Q on rows 0 and 3 and loads 5 and 6."""
+    return step_sweeps(tmp_path_factory, "tl_cfglat_1", "GATE_Q_non", LATCH_ROWS, LATCH_COLUMNS)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
