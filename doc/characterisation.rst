@@ -296,28 +296,33 @@ and corner and writes them to ``build/lib/core_seconds.csv``.
 ``tarn/characterise/budget.py`` adds the cells not built yet, each as a
 measured cell times the ratio of its sweeps, and fails ``make liberty`` over
 the budget. The figures of the run that made the committed Liberty (``make
-views`` on commit 821674b, 8 workers on an 8-core machine shared with other
-work, 203 s of wall time) are given in the next table.
+views`` on commit 3903640, 8 workers on an 8-core machine, 39 s of wall
+time) are given in the next table.
 
 ============== ====================== ==============
 Cell           Source                 Core-seconds
 ============== ====================== ==============
-tl_inv_1       measured, tt and ss    13.8
-tl_cfglat_1    measured, tt and ss    185.6
-tl_mux4_1      measured, tt and ss    597.6
+tl_inv_1       measured, tt and ss    2.9
+tl_cfglat_1    measured, tt and ss    41.0
+tl_mux4_1      measured, tt and ss    199.7
 tl_tap_1       no ngspice run         0
 tl_fill_1      no ngspice run         0
-tl_cfgff_1     3 x tl_cfglat_1        556.8
-tl_mux2_1      0.4 x tl_mux4_1        239.0
-tl_ebufn_1     4 x tl_inv_1           55.2
-tl_buf_1       1.5 x tl_inv_1         20.7
-tl_tiehi       0.2 x tl_inv_1         2.8
-tl_tielo       0.2 x tl_inv_1         2.8
-Library                               1674.3
+tl_cfgff_1     3 x tl_cfglat_1        123.0
+tl_mux2_1      0.4 x tl_mux4_1        79.9
+tl_ebufn_1     4 x tl_inv_1           11.6
+tl_buf_1       1.5 x tl_inv_1         4.3
+tl_tiehi       0.2 x tl_inv_1         0.6
+tl_tielo       0.2 x tl_inv_1         0.6
+Library                               463.6
 ============== ====================== ==============
 
-``tl_mux4_1`` takes three quarters of the measured time. It has eight arcs,
+``tl_mux4_1`` takes four fifths of the measured time. It has eight arcs,
 and for six of them the slowest side states of the rise and the fall differ,
-so each of those arcs is swept twice. In a run before the sweeps altered
-their sources in place (commit da5d81a, 6 workers), the same cells took 915
-core-seconds. Runs on a loaded machine differed by about 10 %.
+so each of those arcs is swept twice. The same sweeps took 797 core-seconds
+for the five cells (597.6 for the MUX4 with its earlier output stage) in the
+run of commit 821674b, on an 8-core machine shared with other work, and 915
+in a run before the sweeps altered their sources in place (commit da5d81a, 6
+workers). The core-seconds of one set of sweeps thus differ by up to three
+times between machines and loads, so the budget's margin is kept large. In
+a run of ``.ci/run`` held to two cores at commit 27ba3dd the characteriser
+took 129 s of wall time on two workers.

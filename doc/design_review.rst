@@ -265,14 +265,17 @@ names refer to the SG13G2 Layout Rules, sections 5.1 (NWell), 5.8 (GatPoly),
        under 60 minutes.
      - A two-core CI run with its minutes written down. The budget test of
        the characteriser.
-     - Open. The characteriser prints its core-seconds, and
+     - Partly covered. The characteriser prints its core-seconds, and
        ``tarn/characterise/budget.py`` fails ``make liberty`` when the
        first-release estimate passes 2,400 (``tests/test_budget.py``).
        ``make tile`` prints the flow's core-seconds and ``tarn/flowtime.py``
        fails it past 400. ``.ci/run`` prints the wall seconds of its stages,
-       and ``make check`` runs its stages one after another. No two-core
-       run of ``.ci/run`` has its minutes written down yet, and none of
-       issues 14 to 18 names one.
+       and ``make check`` runs its stages one after another. One run of
+       ``.ci/run`` held to two cores (``taskset -c 0,1``) on a clean clone
+       of commit 27ba3dd, with an empty HOME, took 358 s of wall time and
+       was green, with characterisation 129 s on two workers and pytest
+       56 s. CI does not repeat the two-core run, and each issue that adds
+       a cell or corner must measure it again.
 
 3. Switch-box cases
 ===================
@@ -359,7 +362,7 @@ written with the run that made it.
      - not measured yet
    * - ``.ci/run`` on two cores (R13)
      - at most 60 minutes of wall time
-     - not measured yet
+     - 358 s, one run held to two cores at commit 27ba3dd
    * - Tile through ORFS (R6)
      - at most 400 core-seconds
      - 18.9 core-seconds in ``make tile`` on the generator's tile at commit
