@@ -322,7 +322,9 @@ so each of those arcs is swept twice. The same sweeps took 797 core-seconds
 for the five cells (597.6 for the MUX4 with its earlier output stage) in the
 run of commit 821674b, on an 8-core machine shared with other work, and 915
 in a run before the sweeps altered their sources in place (commit da5d81a, 6
-workers). The core-seconds of one set of sweeps thus differ by up to three
-times between machines and loads, so the budget's margin is kept large. In
+workers). ``tl_cfglat_1`` and ``tl_inv_1``, which have not changed since,
+took 185.6 and 13.8 core-seconds in the run of commit 821674b against 41.0
+and 2.9 here, so the core-seconds of the same sweeps differ by up to about
+4.8 times between machines and loads. In
 a run of ``.ci/run`` held to two cores at commit 27ba3dd the characteriser
 took 129 s of wall time on two workers.
